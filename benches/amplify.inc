@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* amplify.inc   core and sampler held in one phase, for .ac and .noise
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supplies, references and static phases
+* ----------------------------------------------------------------------------
+
+* phase1 is 1 in the sampling phase and 0 in the amplify phase
+.param phase1=0
+Vdd     vdd    0    {vdd}
+Vss     vss    0    0
+Vcm     vcm    0    0.9
+Iref    vdd    iref 1u
+Vphi1   phi1   0    {vdd*phase1}
+Vphi1b  phi1b  0    {vdd*(1-phase1)}
+Vphi1e  phi1e  0    {vdd*phase1}
+Vphi1eb phi1eb 0    {vdd*(1-phase1)}
+Vphi2   phi2   0    {vdd*(1-phase1)}
+Vphi2b  phi2b  0    {vdd*phase1}
+
+* ----------------------------------------------------------------------------
+* Core, sampler and load
+* ----------------------------------------------------------------------------
+
+* The source impedance makes noise, so that the sampled noise is the whole
+* kT/C of the sampling capacitors.
+Vsrcp   srcp   0    0.9
+Vsrcn   srcn   0    0.9
+Rinp    srcp   inp  2k
+Rinn    srcn   inn  2k
+
+* Each bench places the core. The loop benches open both loops between the
+* OTA outputs and the rest of the stage, where the sense ports of the core sit.
+xsampler inp inn vcm outp outn sump sumn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss bg_sampler
+Xloadp   outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xloadn   outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ----------------------------------------------------------------------------
+* Bench DC paths, acting below 1 kHz
+* ----------------------------------------------------------------------------
+
+* The switched capacitors hold no DC level, so noiseless resistors give one:
+* across Cs (sump to vcm) and Cf (sump to outp) in the amplify phase, and from
+* each output to vcntl through a source of v(vcm) - v(vcmb), which is the
+* steady state of the switched common-mode loop. 1 GOhm rather than 1 TOhm,
+* since about 1 pA leaks from vcntl at 85 C, and gmin is lowered so that the
+* junction shunts at vcntl stay small beside the path.
+.option gmin=1e-15
+Rdcsp   sump   vcm  1g noisy=0
+Rdcfp   sump   outp 1g noisy=0
+Rdcsn   sumn   vcm  1g noisy=0
+Rdcfn   sumn   outn 1g noisy=0
+Rdcp    outp   dcp  1g noisy=0
+Edcp    dcp    xcore.vcntl vol='v(vcm)-v(xcore.vcmb)'
+Rdcn    outn   dcn  1g noisy=0
+Edcn    dcn    xcore.vcntl vol='v(vcm)-v(xcore.vcmb)'

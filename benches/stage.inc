@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* stage.inc   stage, sources and loads of the transient benches
+* ----------------------------------------------------------------------------
+
+.include ../cells/bg_stage.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+Vdd    vdd   0    {vdd}
+Vss    vss   0    0
+Vcm    vcm   0    0.9
+Iref   vdd   iref 1u
+
+* ----------------------------------------------------------------------------
+* Stage with its source impedances and load
+* ----------------------------------------------------------------------------
+
+* Each bench drives clkin, srcp and srcn.
+Rclk   clkin clk  1k
+Rinp   srcp  inp  2k
+Rinn   srcn  inn  2k
+
+xdut   inp inn outp outn vcm iref clk vdd vss bg_stage
+
+* SAR array
+Xloadp outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xloadn outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ----------------------------------------------------------------------------
+* Bench DC path, for the operating point alone
+* ----------------------------------------------------------------------------
+
+* vcntl has no DC path. This one closes the common-mode loop as the switched
+* loop does in steady state, with Cc holding v(vcm) - v(vcmb). A bench raises
+* rdc to 1e18 Ohm before its transient, so the path no longer acts. It serves
+* the operating point alone, so 1 MOhm keeps junction leakage and gmin at
+* vcntl from shifting it.
+.param rdc=1e6
+Rdcp   outp  dcp  {rdc} noisy=0
+Edcp   dcp   xdut.xcore.vcntl vol='v(vcm)-v(xdut.xcore.vcmb)'
+Rdcn   outn  dcn  {rdc} noisy=0
+Edcn   dcn   xdut.xcore.vcntl vol='v(vcm)-v(xdut.xcore.vcmb)'

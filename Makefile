@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# Makefile   benches, sign-off and device characterisation
+# ----------------------------------------------------------------------------
+
+CONFIG  ?= signoff/balance_gain.toml
+BENCH   ?= function
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+.PHONY: setup check demo sim record-start gmid clean
+
+setup:
+	@bash tools/setup.sh
+
+# ----------------------------------------------------------------------------
+# Sign-off, the test command
+# ----------------------------------------------------------------------------
+
+check: setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items, signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# ----------------------------------------------------------------------------
+# Single benches
+# ----------------------------------------------------------------------------
+
+# whole stage at typical, output at the end of each amplify phase
+demo: setup
+	signoff sim $(CONFIG) function --corner tt --out build/demo
+
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# 50 cycles from the plain operating point against the short start, at tt
+record-start: setup
+	signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
+
+# ----------------------------------------------------------------------------
+# Device characterisation
+# ----------------------------------------------------------------------------
+
+# The deck has no .lib of its own, so the typical section is put after its title.
+gmid: setup
+	@mkdir -p build/char
+	sed '1a .lib $(LIBRARY) tt' char/gmid.sp > build/char/gmid.sp
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/char/.spiceinit
+	cd build/char && ngspice -b gmid.sp > gmid.log 2>&1
+	@grep '^gmid_' build/char/gmid.log
+
+clean:
+	rm -rf build

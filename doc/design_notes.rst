@@ -1,0 +1,141 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   design failures, their causes and fixes
+.. ----------------------------------------------------------------------------
+
+=====================================
+balance-gain design notes
+=====================================
+
+Each note gives a failure met while the first circuit was built, its cause
+and the fix. Figures of the present design name the bench and corner that
+gave them, all on the schematic. Figures of an earlier sizing come from runs
+of that sizing, which are not kept, and the charge figures of section 2 from
+transients of one gate into 1 pF, which are not kept either.
+
+1. Core
+=======
+
+1.1 Output common mode 24 mV low
+--------------------------------
+
+The first OTA drew its tail, sinks and PMOS sources from single devices of
+different widths (tail 24 um, reference 4 um, PMOS source 100 um against a
+15.4 um replica). The operating point at tt left vcntl 28 mV below vcmb, and
+the output common mode 24 mV below vcm, because a 24 um and a 4 um device fall
+in different model bins and the tail carried 6.4 uA where 6 uA was meant.
+Every current source is now built from repeated unit devices (NMOS 4/4,
+sink 2/7, PMOS 14.3/4) at integer ratios of 6, 4 and 7 to one unit in the
+bias generator. The operating point now sits within 3 mV of vcm at every
+corner (bench op).
+
+1.2 Amplify-phase noise above its share
+---------------------------------------
+
+The first sizing (input pair 25/1, sink units 4/3.5 at gm/Id 18, 72 uS a
+side) gave 266 uV differential at the output in the amplify phase at tt and
+85 C, 133 uV at the input, which put the total near the 150 uV limit. The
+sinks held 42% of the noise power, the input pair 32% and the PMOS sources
+18%. The sink units became 2/7, the same 14 um2 at four times the current
+density, for gm/Id 11 and 43 uS a side, and the input pair became 50/0.5, the
+same 25 um2 at a higher gm/Id. The amplify-phase share fell to 118 uV and the
+total to 136 uV (bench noise, tt at 85 C).
+
+1.3 Sink saturation margin
+--------------------------
+
+At gm/Id 11 the sinks' saturation voltage rose to 0.16 V at tt and 0.19 V at
+ff_hot, while the cascode bias left them 0.20 V. The vbnc diode was made
+longer (0.5/7 from 0.5/4.5), which leaves the sinks 0.26 V at tt and a margin
+of 82 mV or more at every corner (bench op).
+
+1.4 Charge-balance dummy on the top plate of Cr
+-----------------------------------------------
+
+A half-size dummy was added where the top plate of Cr meets the vcmb switch,
+to cancel that switch's charge. The output common mode after 50 cycles then
+moved 4.3 mV away from the start state, where it had been 0.2 mV without the
+dummy, since that switch's charge was already small. The dummy was removed.
+
+2. Sampling network
+===================
+
+2.1 Charge balance held at one corner only
+------------------------------------------
+
+The first gates were NMOS 1 um and PMOS 2.6 um, 7.6 kOhm worst at ss_cold,
+chosen because the two channel charges cancelled at 0.9 V there. At tt and
+ff_hot the same gate left +0.54 fC and +1.10 fC on 1 pF at turn-off from
+0.9 V. NMOS 1.6 um and PMOS 2.25 um have the same gate area, read 7.5 kOhm
+worst at ss_cold, and leave at most 0.38 fC at 0.9 V at every corner.
+
+3. Clock generator
+==================
+
+3.1 Supply current at ff_hot
+----------------------------
+
+The first cut drew 1.15 uA at ff_hot against 0.47 uA at tt. Nearly all of it
+was leakage of off pfets, since pfet_01v8 at l=0.15 leaks about 45 nA per um
+at ff_hot and 1.9 V, against 2.3 nA per um at l=0.18. Every logic pfet now
+has l=0.18, and the generator draws 0.51 uA at ff_hot (bench clocks).
+
+3.2 Gap close to its floor at ff_cold
+-------------------------------------
+
+With four equal long-channel stages in each delay line the gap was 5.6 ns at
+ff_cold against the 5 ns floor, and lengthening the line would have made
+phi1e lead by more than 10 ns at ss_hot. The first stage, ahead of the early
+tap, now has a 9 um long nfet and a 3.6 um long pfet and adds to the gap
+alone. The gap
+is 8.7 ns at ff_cold and 17.5 ns at ss_hot, and phi1e leads by 4.1 to 7.5 ns.
+
+4. Benches
+==========
+
+4.1 Static benches ran to a rail at 85 C
+----------------------------------------
+
+With 1 TOhm bench DC paths the operating point of the amplify phase put both
+outputs at 1.64 V at ss_hot. About 1 pA leaks from vcntl at 85 C, and gmin
+(1e-12 S on every junction) pulls the same node, so a 1 TOhm path cannot set
+its level. The static benches now use 1 GOhm paths with gmin at 1e-15 S,
+which keeps the operating point within 6 mV of vcm at every corner, and the
+paths still act three decades below the loops' crossovers.
+
+4.2 Start state of the short benches 2.9 mV off
+-----------------------------------------------
+
+The transient benches first took their start state from an operating point
+with the 1 GOhm path. Junction gmin across that path moved the start 2.9 mV
+from the state that 50 cycles reach. The path now serves the operating point
+alone, at 1 MOhm, and is raised to 1e18 Ohm before the transient. The start
+lies within 0.2 mV of the 50-cycle state at tt (bench startup).
+
+4.3 Common-mode loop not opened
+-------------------------------
+
+The first cmloop bench opened the loop at the outputs of bg_core and found a
+loop gain of -2 dB at 1 kHz. Cc sits inside bg_core, so the common-mode loop
+closed there and never crossed the break. bg_core now senses the outputs
+through ports of its own (sensep, sensen), which bg_stage ties to outp and
+outn, so one break opens both loops.
+
+4.4 Worst gate read as the sum of two
+-------------------------------------
+
+The switch bench first took the highest on-resistance with vecmax(a, b).
+ngspice reads the comma as a complex number, so ron_kohm read 15.0 kOhm at
+ss_cold while each gate read 7.4 to 7.6 kOhm. The bench now gathers the
+figures into one vector with compose.
+
+4.5 Planted faults that moved too little
+----------------------------------------
+
+Tying the steered sink units to vbn moved function only to 5.8 mV at tt,
+since the output common mode then rests on the balance of output resistances.
+Resetting Cr to vcm pulled the common mode to 0.73 V, but the function bench
+applies its full-scale levels first, before the drift matters, and read
+0.47 mV. The planted OTA fault is a PMOS source unit left out of one side,
+which reads 27 to 36 mV at tt, ss_cold and ff_hot. A tap of the early phase
+inside the delay line cannot make phi1e fall late, since phi1e is phi1 gated
+by the tap, so the planted clock fault feeds the tap inverter from phi1b.

@@ -1,0 +1,68 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings of the plan's reviews and what covers them
+.. ----------------------------------------------------------------------------
+
+=====================================
+balance-gain design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed twice before the first circuit, from the specification
+and the plan alone. The table lists each failing case that held, with its
+severity, the fix or the reason for none, and the test or run that covers it.
+Rows 1 to 7 come from the first review and rows 8 to 10 from the second.
+
+===  ==========================================  ========  ==========================================  ==============================
+#    Failing case                                Severity  Fix                                         Covered by
+===  ==========================================  ========  ==========================================  ==============================
+1    vcntl has no DC path, so a three-cycle      high      Transient benches start in phi1 from an      function, gain, settle,
+     transient from the plain operating point              operating point with a bench DC path from    offset, current, start_state;
+     starts with the outputs near a rail and               the outputs to vcntl, then drop the path     record in section 2
+     misses Vod by hundreds of mV                          and keep that state through .ic
+2    Static benches have no DC common-mode or    high      Noiseless bench paths across Cs and Cf and   loop, cmloop, noise, op; each
+     differential loop, so their operating                 from each output to vcntl through            voids its run when the output
+     point clips at ff_cold                                v(vcm) - v(vcmb)                             is over 10 mV off
+3    Offset misses 2 mV at the settling floor    high      gm1 >= 60 uS at 27 C, input pair 25 um2,     offset_sigma (40 samples),
+     of gm1                                                PMOS sources 400 um2 a side                  input_gm
+4    Noise nearly at 150 uV at ff_hot            medium    the same gm1; sinks at low gm/Id             noise at 85 C, every corner
+5    Gate resistance binds at ss_cold, not       medium    LVT devices on both sides of every gate      switch_resistance, every corner
+     ss_hot                                                that passes 0.65 to 1.2 V, sized at
+                                                           ss_cold and 1.7 V
+6    Charge released onto vcntl leaves a         medium    Cr = Cc/2, half-size dummy at the vcntl      cm_startup, start_state
+     common-mode error of q/Cr                             switch
+7    Gain 4 cannot meet the rows on the          medium    Cs and Cf are each one instance of one       no test, gain 4 is later work
+     gain-of-2 budget, and a Cs drawn as one               1 pF unit; gain 4 adds two units, needs      (pending gain4)
+     plate is off ratio                                    A >= 2200 and a pin retimed into phi1
+8    Gain, settling and function run at a        medium    The start state is the DC-path operating     start_state at every corner,
+     forced common mode that the switched                  point, which charge injection can move;      within 2 mV
+     loop may not reach                                    50 cycles from either rail must end
+                                                           within 2 mV of it
+9    The drawn core would be judged only in a    medium    The layout of bg_core comes with a second    not built yet (pending
+     schematic configuration without wire                  configuration of kind analog that reruns     bg_core_layout and
+     loads                                                 the rows on the extracted core inside        bg_core_extracted)
+                                                           bg_stage. The schematic core keeps its
+                                                           estimated wire loads wherever it is
+                                                           simulated
+10   The SAR samples on the rising edge of clk,  medium    The outputs are valid until the rising       output_hold, every corner
+     and the output short closes soon after                edge of clk, and the SAR's sampling
+                                                           switch must be open by then. The short
+                                                           starts at least 5 ns after that edge
+===  ==========================================  ========  ==========================================  ==============================
+
+Case 8 was run at every corner: the common mode 50 cycles after either rail
+lies 0.17 to 0.50 mV from the start state (start_state, ``make check``), so
+the forced start is the state the stage reaches. Case 10 reads 19.6 ns at
+ff_cold and 37.7 ns at ss_hot (output_hold, ``make check``).
+
+2. Record of finding 1
+======================
+
+``make record-start`` runs the stage at tt with +0.5 V sampled every cycle.
+From the plain operating point, vcntl sits at 9 mV and both outputs at
+1.74 V. Three cycles later Vod is 0.849 V against 1 V and the common mode
+1.345 V, which is the failing case. After 50 cycles Vod is 0.99959 V and the
+common mode 0.9028 V. The first cycle from the short start gives 0.99955 V
+and 0.9026 V, so the short start lies within 0.04 mV in Vod and 0.20 mV in
+common mode of the 50-cycle state, against the 2 mV allowed.

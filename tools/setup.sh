@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# setup.sh   install missing packages and check the kit
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+# Debian packages
+missing=()
+for tool in make patch stdbuf python3; do
+  command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -qq
+  apt-get install -y -qq make patch coreutils python3
+fi
+
+# The kit and its tools come with the machine. A missing one fails here.
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on the PATH" >&2; exit 1; }
+done
+[ -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }

@@ -86,8 +86,7 @@ With four equal long-channel stages in each delay line the gap was 5.6 ns at
 ff_cold against the 5 ns floor, and lengthening the line would have made
 phi1e lead by more than 10 ns at ss_hot. The first stage, ahead of the early
 tap, now has a 9 um long nfet and a 3.6 um long pfet and adds to the gap
-alone. The gap
-is 8.7 ns at ff_cold and 17.5 ns at ss_hot, and phi1e leads by 4.1 to 7.5 ns.
+alone. The gap is 8.7 ns at ff_cold and 17.5 ns at ss_hot, and phi1e leads by 4.1 to 7.5 ns.
 
 4. Benches
 ==========
@@ -136,6 +135,7 @@ since the output common mode then rests on the balance of output resistances.
 Resetting Cr to vcm pulled the common mode to 0.73 V, but the function bench
 applies its full-scale levels first, before the drift matters, and read
 0.47 mV. The planted OTA fault is a PMOS source unit left out of one side,
-which reads 27 to 36 mV at tt, ss_cold and ff_hot. A tap of the early phase
+which reads 26.6 to 35.9 mV at every corner (the faults
+section of ``make check``). A tap of the early phase
 inside the delay line cannot make phi1e fall late, since phi1e is phi1 gated
 by the tap, so the planted clock fault feeds the tap inverter from phi1b.

@@ -8,8 +8,10 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCK   ?= bg_ota
 
-.PHONY: setup check demo sim record-start gmid clean
+.PHONY: setup check demo sim record-start gmid layout layout-block clean
 
 setup:
 	@bash tools/setup.sh
@@ -37,6 +39,24 @@ sim: setup
 # 50 cycles from the plain operating point against the short start, at tt
 record-start: setup
 	signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# Magic exits 0 even when it writes an empty GDS, so its log is read too.
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/bg_core.tcl > build/layout/bg_core.log 2>&1
+	@! grep -i 'failure\|error' build/layout/bg_core.log
+	@test -s build/layout/bg_core.gds
+
+# one block alone, for its own checks
+layout-block:
+	@mkdir -p build/layout
+	BLOCK=$(BLOCK) $(MAGIC) layout/block.tcl > build/layout/$(BLOCK).log 2>&1
+	@! grep -i 'failure\|error' build/layout/$(BLOCK).log
+	@test -s build/layout/$(BLOCK).gds
 
 # ----------------------------------------------------------------------------
 # Device characterisation

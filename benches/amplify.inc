@@ -32,9 +32,14 @@ Rinn    srcn   inn  2k
 
 * Each bench places the core. The loop benches open both loops between the
 * OTA outputs and the rest of the stage, where the sense ports of the core sit.
-xsampler inp inn vcm outp outn sump sumn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss bg_sampler
+xsampler inp inn vcm outp outn ssump ssumn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss bg_sampler
 Xloadp   outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xloadn   outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* summing nodes between sampler and core, where the headroom bench drives
+* the OTA input
+Vsump    ssump  sump  DC 0 AC 0
+Vsumn    ssumn  sumn  DC 0 AC 0
 
 * ----------------------------------------------------------------------------
 * Bench DC paths, acting below 1 kHz
@@ -47,9 +52,13 @@ Xloadn   outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * since about 1 pA leaks from vcntl at 85 C, and gmin is lowered so that the
 * junction shunts at vcntl stay small beside the path.
 .option gmin=1e-15
-Rdcsp   sump   vcm  1g noisy=0
+* The paths to vcm sit at vcm -+ vod_dc/2, which holds Vod at vod_dc.
+.param vod_dc=0
+Vdcsp   dcsp   vcm  {-vod_dc/2}
+Vdcsn   dcsn   vcm  {vod_dc/2}
+Rdcsp   sump   dcsp 1g noisy=0
 Rdcfp   sump   outp 1g noisy=0
-Rdcsn   sumn   vcm  1g noisy=0
+Rdcsn   sumn   dcsn 1g noisy=0
 Rdcfn   sumn   outn 1g noisy=0
 Rdcp    outp   dcp  1g noisy=0
 Edcp    dcp    xcore.vcntl vol='v(vcm)-v(xcore.vcmb)'

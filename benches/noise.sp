@@ -6,9 +6,13 @@ noise: input-referred noise over both phases, a .noise estimate
 * ngspice has no periodic noise analysis, so each phase is held static and its
 * noise integrated from 1 kHz to 10 GHz. The sampling phase gives the noise
 * across the sampling capacitors, frozen when the summing nodes open, which is
-* the input-referred sampled noise. The charge on the summing-node parasitic
-* adds a few percent to it and is left out. The amplify phase gives the output
-* noise, divided by the gain of 2. Both add in power.
+* the input-referred sampled noise. The amplify phase gives the output noise,
+* divided by the gain of 2. Both add in power.
+
+* The kit's gate channel noise at zero drain-source voltage is about 83% of
+* kT/C in power, so the sampled part is taken no lower than the analytic kT/C
+* of Cs and Cf as the netlist gives them, kT (1/(Cs + Cf)) for each side. The
+* summing-node parasitic would add a few percent more and is left out.
 
 .param vdd=1.8
 .include amplify.inc
@@ -49,7 +53,15 @@ end
 noise v(sampled) vnref dec 20 1k 10g
 let vsample_uv = 1e6*onoise_total
 
+* analytic floor of the sampled part
+let kt = 1.380649e-23*($temp + 273.15)
+let side_p = @c.xsampler.xcs_p.c1[capacitance] + @c.xsampler.xcf_p.c1[capacitance]
+let side_n = @c.xsampler.xcs_n.c1[capacitance] + @c.xsampler.xcf_n.c1[capacitance]
+let vsample_ktc_uv = 1e6*sqrt(kt*(1/side_p + 1/side_n))
+compose sampled_parts values $&vsample_uv $&vsample_ktc_uv
+let vsampled_uv = vecmax(sampled_parts)
+
 let vamplify_uv = $vamplify_uv
-let vn_uv = sqrt(vsample_uv^2 + vamplify_uv^2)
-print vsample_uv vamplify_uv vn_uv
+let vn_uv = sqrt(vsampled_uv^2 + vamplify_uv^2)
+print vsample_uv vsample_ktc_uv vamplify_uv vn_uv
 .endc

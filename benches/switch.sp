@@ -14,11 +14,11 @@ vlevel  level 0 0.9
 * gates under test
 * Each far terminal sits 10 mV above the shared level, so the current through
 * its step source gives the on-resistance.
-xinput     level input     on onb vdd 0 bg_gate_input
-xsumming   level summing   on onb vdd 0 bg_gate_summing
-xreference level reference on onb vdd 0 bg_gate_reference
-xfeedback  level feedback  on onb vdd 0 bg_gate_feedback
-xshort     level short     on onb vdd 0 bg_gate_short
+xinput     level input     on onb vdd 0 bg_gate
+xsumming   level summing   on onb vdd 0 bg_gate
+xreference level reference on onb vdd 0 bg_gate
+xfeedback  level feedback  on onb vdd 0 bg_gate
+xshort     level short     on onb vdd 0 bg_gate
 vinput     input     level 0.01
 vsumming   summing   level 0.01
 vreference reference level 0.01

@@ -21,47 +21,31 @@ Xmnpc   vbpc  iref  vss   vss sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1
 * ----------------------------------------------------------------------------
 
 * source level, diode through the cascode replica
-Xmpsp   psrc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=14.3 l=4   ad=4.147 as=4.147 pd=29.18 ps=29.18  ; PMOS unit, 1 uA
-Xmpcp   vbp   vbpc  psrc  vdd sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58  ; cascode replica, OTA density
+Xmpsp   psrc  vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=4   ad=5.8   as=5.8   pd=40.58 ps=40.58  ; PMOS unit, 1 uA
+Xmpcp   vbp   vbpc  psrc  vdd sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58  ; cascode replica, OTA density
 
 * cascode level
-Xmpd    vbpc  vbpc  vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=3   ad=0.58  as=0.58  pd=4.58  ps=4.58   ; leaves the source 0.12 V at tt
+Xmpd    vbpc  vbpc  vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=3   ad=0.58  as=0.58  pd=4.58  ps=4.58   ; splits 0.3 V between source and cascode at ss_hot
 
 * ----------------------------------------------------------------------------
 * NMOS levels
 * ----------------------------------------------------------------------------
 
 * cascode level
-Xmpsc   nc1   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=14.3 l=4   ad=4.147 as=4.147 pd=29.18 ps=29.18
-Xmpcc   vbnc  vbpc  nc1   vdd sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
-Xmnd    vbnc  vbnc  vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=7   ad=0.145 as=0.145 pd=1.58  ps=1.58   ; leaves the sink 0.25 V at tt
+Xmpsc   nc1   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=4   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmpcc   vbnc  vbpc  nc1   vdd sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmnd    vbnc  vbnc  vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=5   ad=0.145 as=0.145 pd=1.58  ps=1.58   ; leaves the sink 0.22 V at tt
 
 * sink level, diode through the cascode replica
-Xmpsn   nc2   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=14.3 l=4   ad=4.147 as=4.147 pd=29.18 ps=29.18
-Xmpcn   vbn   vbpc  nc2   vdd sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
-Xmncn   vbn   vbnc  ncs   vss sky130_fd_pr__nfet_01v8 w=3    l=1   ad=0.87  as=0.87  pd=6.58  ps=6.58   ; cascode replica, OTA density
+Xmpsn   nc2   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=4   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmpcn   vbn   vbpc  nc2   vdd sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmncn   vbn   vbnc  ncs   vss sky130_fd_pr__nfet_01v8 w=6    l=2   ad=1.74  as=1.74  pd=12.58 ps=12.58  ; cascode replica, OTA density
 Xmnsn   ncs   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=2    l=7   ad=0.58  as=0.58  pd=4.58  ps=4.58   ; sink unit, 1 uA
 
 * common-mode reference, a second sink replica kept off vbn
-Xmpsm   nc3   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=14.3 l=4   ad=4.147 as=4.147 pd=29.18 ps=29.18
-Xmpcm   vcmb  vbpc  nc3   vdd sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58
-Xmncm   vcmb  vbnc  ncm   vss sky130_fd_pr__nfet_01v8 w=3    l=1   ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xmpsm   nc3   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=4   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmpcm   vcmb  vbpc  nc3   vdd sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58
+Xmncm   vcmb  vbnc  ncm   vss sky130_fd_pr__nfet_01v8 w=6    l=2   ad=1.74  as=1.74  pd=12.58 ps=12.58
 Xmnsm   ncm   vcmb  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=7   ad=0.58  as=0.58  pd=4.58  ps=4.58
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cw_psrc  psrc  vss 2f
-cw_nc1   nc1   vss 2f
-cw_nc2   nc2   vss 2f
-cw_nc3   nc3   vss 2f
-cw_ncs   ncs   vss 2f
-cw_ncm   ncm   vss 2f
-cw_vbn   vbn   vss 10f
-cw_vbnc  vbnc  vss 10f
-cw_vbp   vbp   vss 12f
-cw_vbpc  vbpc  vss 10f
-cw_vcmb  vcmb  vss 8f
 
 .ends bg_bias

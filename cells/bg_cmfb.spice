@@ -35,11 +35,4 @@ Xscn    vcntl  phi1  crtopn vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2
 Xsdn    vcntl  phi1b vcntl  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xsbn    vcmb   phi2  crtopn vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire loads, with the bottom-plate parasitics
-cw_vcntl  vcntl  vss 8f
-cw_crtopp crtopp vss 3f
-cw_crtopn crtopn vss 3f
-cw_crbotp crbotp vss 6f
-cw_crbotn crbotn vss 6f
-
 .ends bg_cmfb

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# draw.tcl   drawing primitives shared by the block scripts
+# ----------------------------------------------------------------------------
+
+# Coordinates are in um. Magic works in internal units of 5 nm after
+# snap internal, so every value is rounded to that grid.
+
+snap internal
+
+proc um {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc set_box {x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+# box in um of what is selected, or of the cursor box
+proc box_um {} {
+    return [lmap value [box values] {expr {$value / 200.0}}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# A device from the kit's generator, its lower-left corner at (x, y). The
+# keys of params override the generator's defaults. Returns its bounding box.
+proc device {kind name x y params} {
+    set_box $x $y $x $y
+    set values [sky130::${kind}_defaults]
+    dict for {key value} $params {
+        dict set values $key $value
+    }
+    magic::gencell sky130::$kind $name {*}$values
+    select cell $name
+    set bounds [box_um]
+    select clear
+    return $bounds
+}
+
+# A port of the current cell, labelled on its metal. The box is kept in
+# ::pins so that the level above can wire to it.
+proc pin {cell port layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $port c $layer
+    port make
+    set ::pins($cell,$port) [list $layer $x0 $y0 $x1 $y1]
+}

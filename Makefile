@@ -11,7 +11,7 @@ LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
 
-.PHONY: setup check demo sim record-start gmid layout layout-block clean
+.PHONY: setup check demo sim record-start margins noise-groups crossings gmid layout layout-block clean
 
 setup:
 	@bash tools/setup.sh
@@ -39,6 +39,29 @@ sim: setup
 # 50 cycles from the plain operating point against the short start, at tt
 record-start: setup
 	signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
+
+# saturation margins of the output branches at Vod = -1, 0 and +1 V
+margins: setup
+	signoff sim $(CONFIG) margins --corner $(CORNER) --schematic --out build/margins/$(CORNER)
+
+# amplify-phase noise by group of devices, at 85 C
+noise-groups: setup
+	signoff sim $(CONFIG) noise_groups --corner $(CORNER) --schematic --at temp=85 --out build/noise-groups/$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := ff_1v7_hot ss_1v9_cold ss_caplow_hot ff_caphigh_cold
+CROSSING_BENCHES := switch clocks function settle gain loop cmloop cmloop_sampling headroom noise startup settle_fast
+
+# Runs go eight at a time, each into its own folder, and the summary keeps
+# the order of the lists above.
+crossings: setup layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1'
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do grep -v '^Not a sign-off' build/crossings/$${bench}_$$corner.txt; done; done | tee build/crossings/summary.txt
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -1,14 +1,29 @@
-op: operating point of the core in the amplify phase
+op: short-circuit transconductance of the OTA in the amplify phase
 * ----------------------------------------------------------------------------
-* op.sp   transconductances and saturation margins
+* op.sp   transconductance of each side from port voltages
 * ----------------------------------------------------------------------------
+
+* The OTA outputs are held at AC ground by a 1 F bench capacitor behind a
+* current probe, and the summing nodes are driven in series. The output
+* current of each side over the differential input gives that side's
+* transconductance, gm of its input device less what the fold node loses.
+* Only ports are read, so the bench holds on the extracted core.
 
 .param vdd=1.8
 .include amplify.inc
 
-xcore   sump   sumn  outp  outn  outp outn vcm iref phi1 phi1b phi2 phi2b vdd vss bg_core
+xcore   sump   sumn  coutp coutn outp outn vcm iref phi1 phi1b phi2 phi2b vdd vss bg_core
+
+* output current probes and AC short, bench only
+Vprobep coutp  outp  DC 0
+Vproben coutn  outn  DC 0
+Cshortp outp   0     1
+Cshortn outn   0     1
 
 .control
+alter @vsump[acmag] = 0.5
+alter @vsumn[acmag] = 0.5
+alter @vsumn[acphase] = 180
 op
 let op_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 let op_vod_mv = 1000*(v(outp) - v(outn))
@@ -17,22 +32,11 @@ if abs(op_cm_mv) > 10 or abs(op_vod_mv) > 10
   echo "Error: the operating point is more than 10 mV off"
 end
 
-* input pair
-let gm_in1 = @m.xcore.xota.xmin1.msky130_fd_pr__nfet_01v8[gm]
-let gm_in2 = @m.xcore.xota.xmin2.msky130_fd_pr__nfet_01v8[gm]
-let gm_in_us = 1e6*min(gm_in1, gm_in2)
-let id_in_ua = 1e6*@m.xcore.xota.xmin1.msky130_fd_pr__nfet_01v8[id]
-
-* units of the current sources, gm for each side
-let gm_source_us = 7e6*@m.xcore.xota.xmsp1.msky130_fd_pr__pfet_01v8[gm]
-let gm_sink_us = 4e6*@m.xcore.xota.xmkp1.msky130_fd_pr__nfet_01v8[gm]
-
-* saturation margins, vds - vdsat, in mV
-let margin_source = @m.xcore.xota.xmsp1.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xmsp1.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_sink = @m.xcore.xota.xmkp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xmkp1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_tail = @m.xcore.xota.xmtl1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xmtl1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_source_mv = 1000*margin_source
-let margin_sink_mv = 1000*margin_sink
-let margin_tail_mv = 1000*margin_tail
-print gm_in_us id_in_ua gm_source_us gm_sink_us margin_source_mv margin_sink_mv margin_tail_mv
+ac lin 1 1k 1k
+let vid = v(sump) - v(sumn)
+let gm_p = 2*mag(i(vprobep)/vid)
+let gm_n = 2*mag(i(vproben)/vid)
+compose gm_sides values $&gm_p $&gm_n
+let gm_in_us = 1e6*vecmin(gm_sides)
+print gm_in_us
 .endc

@@ -11,7 +11,7 @@ LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
 
-.PHONY: setup check demo sim record-start margins noise-groups crossings gmid layout layout-block clean
+.PHONY: setup check demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
 
 setup:
 	@bash tools/setup.sh
@@ -20,7 +20,7 @@ setup:
 # Sign-off, the test command
 # ----------------------------------------------------------------------------
 
-check: setup
+check: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items, signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -80,6 +80,11 @@ layout-block:
 	BLOCK=$(BLOCK) $(MAGIC) layout/block.tcl > build/layout/$(BLOCK).log 2>&1
 	@! grep -i 'failure\|error' build/layout/$(BLOCK).log
 	@test -s build/layout/$(BLOCK).gds
+
+# the committed picture of the core, from its GDS
+PYTHON_EXE ?= /opt/eda/bin/python
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Device characterisation

@@ -12,11 +12,13 @@
 * Input pair and tail
 * ----------------------------------------------------------------------------
 
-* Each input device is two halves, drawn as a cross-coupled quad.
-Xmin1a  foldp sump  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 ad=14.5  as=14.5  pd=100.6 ps=100.6  ; 3 uA near weak inversion, gm 74 uS
-Xmin1b  foldp sump  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 ad=14.5  as=14.5  pd=100.6 ps=100.6  ; 50 um2 a side for offset
-Xmin2a  foldn sumn  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 ad=14.5  as=14.5  pd=100.6 ps=100.6
-Xmin2b  foldn sumn  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 ad=14.5  as=14.5  pd=100.6 ps=100.6
+* Each input device is two halves, drawn as a cross-coupled quad. Devices
+* with nf are drawn as that many fingers, and the kit bins its models by the
+* finger width, so the schematic gives the fingers as drawn.
+Xmin1a  foldp sump  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 nf=4 ad=7.25  as=7.25  pd=51.16 ps=51.16  ; 3 uA near weak inversion, gm 74 uS
+Xmin1b  foldp sump  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 nf=4 ad=7.25  as=7.25  pd=51.16 ps=51.16  ; 50 um2 a side for offset
+Xmin2a  foldn sumn  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 nf=4 ad=7.25  as=7.25  pd=51.16 ps=51.16
+Xmin2b  foldn sumn  tail  vss sky130_fd_pr__nfet_01v8 w=50   l=0.5 nf=4 ad=7.25  as=7.25  pd=51.16 ps=51.16
 
 * tail, 6 units
 Xmtl1   tail  vtail vss   vss sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -57,10 +59,10 @@ Xmsn7   foldn vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=4   ad=5.8   as=5
 * Long cascodes hold their output resistance to within 50 mV of saturation,
 * which sets the gain at the ends of the swing. Longer ones add fold-node
 * capacitance, which costs phase margin and noise.
-Xmpc1   outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8 w=80   l=2   ad=23.2  as=23.2  pd=160.6 ps=160.6  ; 4 uA in weak inversion, 4x the bias replica
-Xmpc2   outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8 w=80   l=2   ad=23.2  as=23.2  pd=160.6 ps=160.6
-Xmnc1   outp  vbnc  sinkp vss sky130_fd_pr__nfet_01v8 w=24   l=2   ad=6.96  as=6.96  pd=48.58 ps=48.58  ; 4x the bias replica
-Xmnc2   outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8 w=24   l=2   ad=6.96  as=6.96  pd=48.58 ps=48.58
+Xmpc1   outp  vbpc  foldp vdd sky130_fd_pr__pfet_01v8 w=80   l=2   nf=4 ad=11.6  as=11.6  pd=81.16 ps=81.16  ; 4 uA in weak inversion, 4x the bias replica
+Xmpc2   outn  vbpc  foldn vdd sky130_fd_pr__pfet_01v8 w=80   l=2   nf=4 ad=11.6  as=11.6  pd=81.16 ps=81.16
+Xmnc1   outp  vbnc  sinkp vss sky130_fd_pr__nfet_01v8 w=24   l=2   nf=4 ad=3.48  as=3.48  pd=25.16 ps=25.16  ; 4x the bias replica
+Xmnc2   outn  vbnc  sinkn vss sky130_fd_pr__nfet_01v8 w=24   l=2   nf=4 ad=3.48  as=3.48  pd=25.16 ps=25.16
 
 * ----------------------------------------------------------------------------
 * Sinks, 2 units fixed and 2 steered by vcntl

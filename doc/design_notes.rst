@@ -139,3 +139,82 @@ which reads 26.6 to 35.9 mV at every corner (the faults
 section of ``make check``). A tap of the early phase
 inside the delay line cannot make phi1e fall late, since phi1e is phi1 gated
 by the tap, so the planted clock fault feeds the tap inverter from phi1b.
+
+5. Margin repairs
+=================
+
+The figures of this section come from single benches run with ``signoff
+sim`` on the schematic at the corner named, while the sizes were chosen.
+Those runs are not kept. The figures of the chosen design are those of the
+results table in the README.
+
+5.1 Gain at the ends of the swing
+---------------------------------
+
+The first circuit gave 75.7 dB of OTA gain at mid-scale but 58.4 dB at
+Vod = -1 V and +1 V at ss_hot (bench headroom). The NMOS cascode of the low
+side kept 6 mV of vds - vdsat and the sink 120 mV (make margins). A shorter
+vbnc diode (0.5/6 from 0.5/7) moved 30 mV from the sink to the cascode, and
+the gain rose only to 59.4 dB, because the high side then limited: at 1.7 V
+the PMOS source and cascode share 0.3 V and kept 65 mV and 47 mV.
+
+The following steps were taken on the high side, each at ss_hot.
+
+=========================================================  ==============
+Change                                                     Gain at ends
+=========================================================  ==============
+PMOS cascodes 80/2 (from 40/1), replicas 20/2              60.6 dB
+vbpc diode 2/2.5 or 2/3.5 instead of 2/3                   60.0, 60.2 dB
+PMOS cascodes 120/3                                        61.0 dB
+PMOS source units 20/4 (from 14.3/4), cascodes 80/2        61.9 dB
+the above, NMOS cascodes 24/2, vbnc diode 0.5/5,           62.6 dB
+input devices 100/0.5
+=========================================================  ==============
+
+The 120/3 cascodes were dropped. Their fold-node capacitance took the phase
+margin at ff_cold from 83 to 68 degrees, and the peaking raised the
+amplify-phase noise at ff_hot from 125 uV to 138 uV. Wider source units
+lower the source's saturation voltage for little noise, and twice the input
+width raises gm by 4% and halves the pair's offset. The vbnc diode was then
+shortened to balance the longer NMOS cascode, which leaves the sinks at least
+52 mV of margin at ff_hot.
+
+5.2 Noise against the 500 kS/s settling
+---------------------------------------
+
+With the analytic kT/C floor the first circuit reads 145.6 uV at ff_hot and
+85 C. The design target is 135 uV on the extracted core. Larger Cs and Cf
+units lower the sampled kT/C and add load, which lowers the amplify-phase
+noise too, but they slow the 500 kS/s stretch row.
+
+============================================  ===========  ================
+Units and OTA                                 Noise        0.7 us settling
+============================================  ===========  ================
+1.5 pF, first OTA                             132.8 uV     0.21%
+1.5 pF, cascodes 80/2 and 24/2                136.2 uV     0.21%
+2 pF, cascodes 80/2 and 24/2                  127.0 uV     0.59%
+2 pF, the OTA of section 5.1                  124.3 uV     0.53%
+============================================  ===========  ================
+
+The stretch row is missed at 1.5 pF already, and meeting it would need
+several times the tail current against the 22 uA kept at typical. The units
+are therefore 2 pF, which holds the noise target with room for the
+extraction, and the 500 kS/s settling is left as a missed stretch row.
+
+6. Layout
+=========
+
+6.1 Output common mode 30 mV low on the extracted core
+------------------------------------------------------
+
+The first extraction of bg_core put the output common mode 29.6 mV below
+vcm at tt in the core bench, which voided the run, against 2.9 mV on the
+schematic. The bias generator drew its PMOS units as two fingers of 10 um,
+its NMOS units as two fingers of 2 um and its PMOS cascode replicas as two
+fingers of 10 um, while the OTA drew the devices they mirror as fingers of
+20 um, 4 um and 20 um, and the OTA's NMOS cascodes were fingers of 12 um
+against a 6 um replica. The kit bins its models by finger width, so the
+mirror ratios changed, which is the failure of section 1.1 once more. Every
+replica is now drawn with the finger width of the device it mirrors, and the
+schematic gives multi-finger devices with nf, so that it simulates the bins
+that the layout draws.

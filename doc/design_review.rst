@@ -56,7 +56,49 @@ lies 0.17 to 0.50 mV from the start state (start_state, ``make check``), so
 the forced start is the state the stage reaches. Case 10 reads 19.6 ns at
 ff_cold and 37.7 ns at ss_hot (output_hold, ``make check``).
 
-2. Record of finding 1
+2. Review of the first circuit
+==============================
+
+The landed first circuit was read as netlists and waveforms and run at its
+five corners, at four crossing corners and with diagnostic decks. The table
+lists each finding with its failing case, its severity, the repair and the
+bench or run that covers it. Figures are those of the configuration run named
+in the README results table.
+
+===  ==========================================  ========  ==========================================  ==============================
+#    Failing case                                Severity  Repair                                      Covered by
+===  ==========================================  ========  ==========================================  ==============================
+R1   Noise at ff_hot 144.3 uV against 150 uV,    high      The sampled part is taken no lower than      noise at 85 C at every corner,
+     and the gate model gives only 83% of kT/C             the analytic kT/C of Cs and Cf read from     on the extracted core; the
+     in .noise                                             the netlist, both printed. Cs and Cf are     bench prints vsample_uv and
+                                                           2 pF units, which costs the 500 kS/s         vsample_ktc_uv
+                                                           stretch row (design notes, section 5.1)
+R2   OTA gain 58.4 dB at Vod = -1 V and +1 V     high      PMOS cascodes 80/2, NMOS cascodes 24/2,      gain_end at every corner
+     at ss_hot, below the 61 dB of the plan                PMOS source units 20/4, input devices        (bench headroom, port
+                                                           100/0.5 and the vbnc diode 0.5/5 (design     voltages only); make margins
+                                                           notes, section 5.2)                          on the schematic
+R3   The clock bench loads the generator with    medium    The bench runs the whole stage, so the       clock_gap, clock_lead,
+     MIM stand-ins and times the true phases               phases drive the real gates of bg_sampler    clock_edge, output_hold
+     only                                                  and bg_cmfb. Each gap and the lead run
+                                                           from the later of a phase and its
+                                                           complement turning off to the earlier
+                                                           turning on
+R4   Five gate subcircuits are one circuit       low       One cell, bg_gate, placed eleven times       switch_resistance
+R5   The common-mode loop is shown in the        medium    Bench cmloop_sampling, with the outputs      cm_phase_margin_sampling, at
+     amplify phase only                                    shorted and Cr across Cc                     least 45 degrees, every corner
+R6   Gain error never simulated with capacitor   medium    The offset run samples +0.5 V and -0.5 V     gain_error_mismatch, each of
+     mismatch                                              after its offset cycles and prints the       the 40 samples at most 0.3%
+                                                           gain error of each sample, at the
+                                                           ordinary end of the amplify phase
+R7   Benches read device internals and nets      medium    Benches read ports and the nets labelled     every row on the extracted
+     inside the core's subcells, which the                 in the core's top cell (vcntl, vcmb).        core; make margins and make
+     extraction renumbers and flattens                     input_gm is the short-circuit                noise-groups run on the
+                                                           transconductance of each side from .ac.      schematic alone
+                                                           The margins and noise-group decks read
+                                                           internals and serve as diagnostics only
+===  ==========================================  ========  ==========================================  ==============================
+
+3. Record of finding 1
 ======================
 
 ``make record-start`` runs the stage at tt with +0.5 V sampled every cycle.

@@ -218,3 +218,16 @@ mirror ratios changed, which is the failure of section 1.1 once more. Every
 replica is now drawn with the finger width of the device it mirrors, and the
 schematic gives multi-finger devices with nf, so that it simulates the bins
 that the layout draws.
+
+6.2 Gain error of 0.21% on the extracted core
+---------------------------------------------
+
+The first full run on the extracted core read a gain error of 0.21% at
+ff_cold, against 0.05% on the schematic, and the function row rose from
+0.33 mV to 1.88 mV at tt. The summing-node trunk of each side ran beside its
+output trunk for 86 um at 1.1 um spacing, and the extraction gave 3.0 fF
+between sump and outp. That capacitance adds to Cf without holding sampled
+charge, so the gain falls by 3 fF over 2 pF, 0.15%. A vss shield now runs
+between the two trunks, which leaves 0.16 fF, and the gain error is 0.055%
+at ff_cold and the function error 0.47 mV at tt (benches gain and function,
+extracted core).

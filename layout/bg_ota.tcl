@@ -418,6 +418,12 @@ rect metal1 [mirror [expr {$foldp_x + 0.2}]] 35.0  [mirror [expr {$foldp_x - 0.2
 via_both $sump_x 131.5
 via_both $outp_x 131.5
 
+# A vss shield runs between each summing-node trunk and its output trunk.
+# Without it the two couple by 3 fF, which adds to Cf and costs 0.15% of gain.
+set shield_x [expr {($sump_x + $outp_x) / 2.0}]
+both metal1 [expr {$shield_x - 0.15}] 0.3 [expr {$shield_x + 0.15}] 131.8
+via_both $shield_x 0.5
+
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------

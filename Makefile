@@ -60,7 +60,7 @@ CROSSING_BENCHES := switch clocks function settle gain loop cmloop cmloop_sampli
 crossings: setup layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	  xargs -P 8 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1'
+	  xargs -P 8 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1 || true'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do grep -v '^Not a sign-off' build/crossings/$${bench}_$$corner.txt; done; done | tee build/crossings/summary.txt
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 margins: saturation margins of the output branches, schematic only
 * ----------------------------------------------------------------------------
-* margins.sp   vds - vdsat of the output stack at Vod = -1, 0 and +1 V
+* margins.sp   saturation margins and transconductances of the OTA
 * ----------------------------------------------------------------------------
 
 * A diagnostic of the headroom bench, run by make margins. It reads device
@@ -35,4 +35,13 @@ foreach level -1 0 1
   let v_foldp = v(xcore.xota.foldp)
   print vdsat_ncasc vdsat_sink vdsat_pcasc vdsat_source v_sinkp v_foldp v(outp) v(outn)
 end
+
+* transconductances of one side at mid-scale, for the offset and noise budgets
+alterparam vod_dc = 0
+reset
+op
+let gm_input_us  = 2e6*@m.xcore.xota.xmin1a.msky130_fd_pr__nfet_01v8[gm]
+let gm_sources_us = 7e6*@m.xcore.xota.xmsp1.msky130_fd_pr__pfet_01v8[gm]
+let gm_sinks_us   = 4e6*@m.xcore.xota.xmkp1.msky130_fd_pr__nfet_01v8[gm]
+print gm_input_us gm_sources_us gm_sinks_us
 .endc

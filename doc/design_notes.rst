@@ -135,8 +135,9 @@ since the output common mode then rests on the balance of output resistances.
 Resetting Cr to vcm pulled the common mode to 0.73 V, but the function bench
 applies its full-scale levels first, before the drift matters, and read
 0.47 mV. The planted OTA fault is a PMOS source unit left out of one side,
-which reads 26.6 to 35.9 mV at every corner (the faults
-section of ``make check``). A tap of the early phase
+in the schematic and the layout script alike, which reads 25.5 to 35.0 mV
+at every corner on the extracted core (the faults section of ``make
+check``). A tap of the early phase
 inside the delay line cannot make phi1e fall late, since phi1e is phi1 gated
 by the tap, so the planted clock fault feeds the tap inverter from phi1b.
 

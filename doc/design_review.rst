@@ -39,12 +39,9 @@ Rows 1 to 7 come from the first review and rows 8 to 10 from the second.
      forced common mode that the switched                  point, which charge injection can move;      within 2 mV
      loop may not reach                                    50 cycles from either rail must end
                                                            within 2 mV of it
-9    The drawn core would be judged only in a    medium    The layout of bg_core comes with a second    not built yet (pending
-     schematic configuration without wire                  configuration of kind analog that reruns     bg_core_layout and
-     loads                                                 the rows on the extracted core inside        bg_core_extracted)
-                                                           bg_stage. The schematic core keeps its
-                                                           estimated wire loads wherever it is
-                                                           simulated
+9    The drawn core would be judged only in a    medium    bg_core has its own configuration of kind    core configuration (DRC,
+     schematic configuration without wire                  analog, and the stage configuration          LVS, phase_margin_core);
+     loads                                                 simulates its extraction in every bench      every row of the stage
 10   The SAR samples on the rising edge of clk,  medium    The outputs are valid until the rising       output_hold, every corner
      and the output short closes soon after                edge of clk, and the SAR's sampling
                                                            switch must be open by then. The short
@@ -52,9 +49,9 @@ Rows 1 to 7 come from the first review and rows 8 to 10 from the second.
 ===  ==========================================  ========  ==========================================  ==============================
 
 Case 8 was run at every corner: the common mode 50 cycles after either rail
-lies 0.17 to 0.50 mV from the start state (start_state, ``make check``), so
-the forced start is the state the stage reaches. Case 10 reads 19.6 ns at
-ff_cold and 37.7 ns at ss_hot (output_hold, ``make check``).
+lies 0.01 to 0.39 mV from the start state (start_state, ``make check``), so
+the forced start is the state the stage reaches. Case 10 reads 19.4 ns at
+ff_cold and 37.1 ns at ss_hot (output_hold, ``make check``).
 
 2. Review of the first circuit
 ==============================
@@ -101,10 +98,11 @@ R7   Benches read device internals and nets      medium    Benches read ports an
 3. Record of finding 1
 ======================
 
-``make record-start`` runs the stage at tt with +0.5 V sampled every cycle.
-From the plain operating point, vcntl sits at 9 mV and both outputs at
-1.74 V. Three cycles later Vod is 0.849 V against 1 V and the common mode
-1.345 V, which is the failing case. After 50 cycles Vod is 0.99959 V and the
-common mode 0.9028 V. The first cycle from the short start gives 0.99955 V
-and 0.9026 V, so the short start lies within 0.04 mV in Vod and 0.20 mV in
-common mode of the 50-cycle state, against the 2 mV allowed.
+``make record-start`` runs the stage at tt with +0.5 V sampled every cycle,
+with the extracted core. From the plain operating point, vcntl sits at 8 mV
+and both outputs at 1.75 V. Three cycles later Vod is 0.851 V against 1 V
+and the common mode 1.347 V, which is the failing case. After 50 cycles Vod
+is 0.99962 V and the common mode 0.9033 V. The first cycle from the short
+start gives 0.99953 V and 0.9036 V, so the short start lies within 0.08 mV
+in Vod and 0.31 mV in common mode of the 50-cycle state, against the 2 mV
+allowed.

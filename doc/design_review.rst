@@ -76,7 +76,7 @@ R2   OTA gain 58.4 dB at Vod = -1 V and +1 V     high      PMOS cascodes 80/2, N
                                                            notes, section 5.2)                          on the schematic
 R3   The clock bench loads the generator with    medium    The bench runs the whole stage, so the       clock_gap, clock_lead,
      MIM stand-ins and times the true phases               phases drive the real gates of bg_sampler    clock_edge, output_hold
-     only                                                  and bg_cmfb. Each gap and the lead run
+     only                                                  and bg_cmfb. Gaps and the phi1e lead run
                                                            from the later of a phase and its
                                                            complement turning off to the earlier
                                                            turning on

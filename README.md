@@ -32,11 +32,10 @@ differential axis. Its area is 18,756 um2 (110.1 um by 170.4 um).
 ## 1. Results
 
 The table gives each row of the specification and the project's own rows,
-with the worst figure over the corners. Every figure comes from one run of
-.ci/run (which runs `make check`: `signoff run signoff/balance_gain.toml` for
-the stage and `signoff run signoff/core.toml` for the core) on a clean clone
-of the revision before the one that added this sentence, whose circuits,
-layout and benches are those described here. In the stage every bench simulates bg_core from its
+with the worst figure over the corners. Every figure comes from the run of
+.ci/run on a clean clone that section 3 times, which runs `make check`:
+`signoff run signoff/balance_gain.toml` for the stage and `signoff run
+signoff/core.toml` for the core. In the stage every bench simulates bg_core from its
 capacitance extraction (source "extracted"), with the sampler and the clock
 generator as schematics with estimated wire loads. switch_resistance runs on
 the sampler gate alone (source "schematic"). Corners are tt (1.8 V, 27 C),

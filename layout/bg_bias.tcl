@@ -66,32 +66,33 @@ device $nfet mnsm           24.07  2.00 [dict merge $nmos_stack {w 2   l 7}]
 # Well and tap rings
 # ----------------------------------------------------------------------------
 
+# tap bars, each a box of li and diffusion with its contact box inset
+proc tap_bars {contact diffusion bars} {
+    foreach {x0 y0 x1 y1 cx0 cy0 cx1 cy1} $bars {
+        rect li         $x0  $y0  $x1  $y1
+        rect $contact   $cx0 $cy0 $cx1 $cy1
+        rect $diffusion $x0  $y0  $x1  $y1
+    }
+}
+
 # n-tap ring around both PMOS rows
 # The ring also crosses between the rows. Without that bar the middle
 # units lie more than 15 um from any n-tap (LU.3).
 rect nwell 0.22 22.42 33.02 65.75
-foreach {x0 y0 x1 y1 cx0 cy0 cx1 cy1} {
+tap_bars nsc nsd {
      0.40 22.60  0.57 65.57    0.40 22.90  0.57 65.27
     32.67 22.60 32.84 65.57   32.67 22.90 32.84 65.27
      0.40 22.60 32.84 22.77    0.70 22.60 32.54 22.77
      0.40 65.40 32.84 65.57    0.70 65.40 32.54 65.57
      0.40 44.00 32.84 44.17    1.00 44.00 32.24 44.17
-} {
-    rect li  $x0  $y0  $x1  $y1
-    rect nsc $cx0 $cy0 $cx1 $cy1
-    rect nsd $x0  $y0  $x1  $y1
 }
 
 # p-tap ring around all NMOS
-foreach {x0 y0 x1 y1 cx0 cy0 cx1 cy1} {
+tap_bars psc psd {
      0.40  0.665  0.57 15.17    0.40  0.965  0.57 14.87
     32.67  0.665 32.84 15.17   32.67  0.965 32.84 14.87
      0.40  0.665 32.84  0.835   0.70  0.665 32.54  0.835
      0.40 15.00  32.84 15.17    0.70 15.00  32.54 15.17
-} {
-    rect li  $x0  $y0  $x1  $y1
-    rect psc $cx0 $cy0 $cx1 $cy1
-    rect psd $x0  $y0  $x1  $y1
 }
 
 # ----------------------------------------------------------------------------

@@ -34,12 +34,6 @@ proc via1 {x y} {
     square via1   $x $y 0.13
 }
 
-proc via2 {x y} {
-    square metal2 $x $y 0.2
-    square metal3 $x $y 0.2
-    square via2   $x $y 0.14
-}
-
 proc via3 {x y} {
     square metal3 $x $y 0.2
     square metal4 $x $y 0.2

@@ -80,12 +80,6 @@ proc vwire {layer x y0 y1} {
     rect $layer [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.2}]
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # metal2 from a pin to a track, metal3 along the track, metal2 into a pin
 proc track {x from to} {
     set y0 [mid_y $from]

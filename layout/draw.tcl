@@ -25,6 +25,13 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# via2 with its metal2 and metal3 landings, centred on (x, y)
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # A device from the kit's generator, its lower-left corner at (x, y). The
 # keys of params override the generator's defaults. Returns its bounding box.
 proc device {kind name x y params} {

@@ -11,7 +11,7 @@ LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
 
-.PHONY: setup check demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
+.PHONY: setup test check demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
 
 setup:
 	@bash tools/setup.sh
@@ -20,10 +20,17 @@ setup:
 # Sign-off, the test command
 # ----------------------------------------------------------------------------
 
-check: setup layout
+check: setup test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items, signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# measurement code and the model's own bench
+test: setup
+	python3 -m pytest -q -p no:cacheprovider tests
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_bg_stage model/bg_stage.sv model/tb_bg_stage.sv
+	vvp -n build/model/tb_bg_stage
 
 # ----------------------------------------------------------------------------
 # Single benches

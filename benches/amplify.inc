@@ -46,21 +46,25 @@ Vsumn    ssumn  sumn  DC 0 AC 0
 * ----------------------------------------------------------------------------
 
 * The switched capacitors hold no DC level, so noiseless resistors give one:
-* across Cs (sump to vcm) and Cf (sump to outp) in the amplify phase, and from
-* each output to vcntl through a source of v(vcm) - v(vcmb), which is the
-* steady state of the switched common-mode loop. 1 GOhm rather than 1 TOhm,
-* since about 1 pA leaks from vcntl at 85 C, and gmin is lowered so that the
-* junction shunts at vcntl stay small beside the path.
+* across Cs (sump to vcm) and Cf (sump to outp) in the amplify phase, and into
+* vcntl from a source of the output common mode less v(vcm) - v(vcmb), which
+* is the steady state of the switched common-mode loop. 1 GOhm rather than
+* 1 TOhm, since about 1 pA leaks from vcntl at 85 C, and gmin is lowered so
+* that the junction shunts at vcntl stay small beside the path.
 .option gmin=1e-15
 * The paths to vcm sit at vcm -+ vod_dc/2, which holds Vod at vod_dc.
 .param vod_dc=0
 Vdcsp   dcsp   vcm  {-vod_dc/2}
 Vdcsn   dcsn   vcm  {vod_dc/2}
 Rdcsp   sump   dcsp 1g noisy=0
-Rdcfp   sump   outp 1g noisy=0
 Rdcsn   sumn   dcsn 1g noisy=0
-Rdcfn   sumn   outn 1g noisy=0
-Rdcp    outp   dcp  1g noisy=0
-Edcp    dcp    xcore.vcntl vol='v(vcm)-v(xcore.vcmb)'
-Rdcn    outn   dcn  1g noisy=0
-Edcn    dcn    xcore.vcntl vol='v(vcm)-v(xcore.vcmb)'
+
+* The paths draw no current from the outputs. Each takes its output level
+* from a copy, since 1 GOhm beside an output resistance near 100 MOhm would
+* take up to 1.7 dB off the OTA gain that the headroom bench reads.
+Efbp    fbp    0    outp 0 1
+Efbn    fbn    0    outn 0 1
+Rdcfp   sump   fbp  1g noisy=0
+Rdcfn   sumn   fbn  1g noisy=0
+Edcm    dcm    0    vol='(v(outp)+v(outn))/2 - v(vcm) + v(xcore.vcmb)'
+Rdcm    dcm    xcore.vcntl 500meg noisy=0

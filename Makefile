@@ -11,7 +11,7 @@ LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
 
-.PHONY: setup test check demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
+.PHONY: setup test check datasheet demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
 
 setup:
 	@bash tools/setup.sh
@@ -31,6 +31,14 @@ test: setup
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/tb_bg_stage model/bg_stage.sv model/tb_bg_stage.sv
 	vvp -n build/model/tb_bg_stage
+
+# curves and electrical table of the datasheet, from the report of make check
+# in REPORT and the noise diagnostic, for example
+# make datasheet LABEL=".ci/run on a clean clone of 1a2b3c4"
+REPORT ?= build/signoff
+datasheet:
+	python3 tools/datasheet.py --run $(REPORT)/balance_gain --core $(REPORT)/core \
+	  --noise build/noise-groups/ff_cold --label "$(LABEL)" --out doc
 
 # ----------------------------------------------------------------------------
 # Single benches

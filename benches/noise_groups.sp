@@ -26,7 +26,7 @@ setplot noise2
 set nfet = .msky130_fd_pr__nfet_01v8
 set pfet = .msky130_fd_pr__pfet_01v8
 let input = 0
-foreach device xmin1 xmin2
+foreach device xmin1a xmin1b xmin2a xmin2b
   let input = input + "onoise_total.m.xcore.xota.$device$nfet"^2
 end
 let tail = 0

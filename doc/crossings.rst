@@ -78,6 +78,13 @@ gave 59.6 dB on the schematic, which does not close the gap. The case stays
 listed in signoff/pending. The gain row of the specification holds there
 with 0.068%, since it integrates the gain over the swing.
 
+The headroom bench's DC paths were changed after this run, so that they draw
+no current from the outputs (design notes, section 7.1), which raises the
+gain that the bench reads. One run of that bench alone at this crossing
+(``signoff sim char/crossings.toml headroom --corner ff_1v7_hot``) reads
+59.0 dB, still short of 61 dB. The other figures of the table are from the
+run before that change.
+
 The 500 kS/s stretch row is missed at ss_1v9_cold and ff_caphigh_cold as it
 is at ss_hot, because the 2 pF sampling units slow the stage (design notes,
 section 5.2). It gates nothing.

@@ -232,3 +232,61 @@ charge, so the gain falls by 3 fF over 2 pF, 0.15%. A vss shield now runs
 between the two trunks, which leaves 0.16 fF, and the gain error is 0.055%
 at ff_cold and the function error 0.47 mV at tt (benches gain and function,
 extracted core).
+
+7. Model
+========
+
+The figures of this section come from single runs of the model bench or the
+headroom bench with ``signoff sim`` on the extracted core, which are not
+kept. The figures of the design as it stands are those of the datasheet.
+
+7.1 OTA gain read low by the headroom bench
+-------------------------------------------
+
+The first fit took A(v) from the headroom sweep as it was, and the model's
+gain at mid-scale came out 2.6 dB below the gain that the transistor stage
+shows at the end of the amplify phase (77.9 dB against about 80 dB at
+ss_hot, from the summing-node voltage of the stage). The bench DC paths
+joined each output to vcntl and to the summing node through 1 GOhm, which
+carried a differential current, while the OTA's output resistance is near
+100 MOhm at ss_hot. The paths now take each output level from a voltage
+copy, and vcntl is driven from the output common mode alone, so that no
+path draws current from an output. The headroom sweep reads 80.5 dB at
+mid-scale and 62.9 dB at the ends at ss_hot, against 77.9 dB and 62.5 dB
+before. The steps of the sweep were halved to 62.5 mV as well, since the fit
+needs points where the gain falls fastest.
+
+7.2 Hard slew limit missed the 1 MHz phase end
+----------------------------------------------
+
+The first model moved at (target - v)/tau clipped at the slew rate. Fitted
+to the full-scale steps at ss_hot it missed the transistor waveform by up to
+12.6 mV around 440 ns after the falling clock edge, which is where the
+amplify phase of a 1 MHz clock ends. The input pair hands over from slewing
+to linear settling over a range of its input voltage, not at one point. The
+model now moves at SR tanh((target - v)/(SR tau)), which is (target - v)/tau
+for small errors and never faster than SR, and the fit misses by less than
+3 mV from 200 ns on. model_agreement_fast came to 1.1 mV at ss_hot.
+
+7.3 Fit stopped by an offset of the core
+----------------------------------------
+
+With the planted fault of a missing sink unit, the fit stopped in the
+headroom sweep, since the OTA's offset moved Vod and the output common mode
+more than 10 mV off their levels, which voids a headroom run. The fitted
+offset, the one figure that such a slip moves, was then never printed. The
+model bench now runs the same sweep with its own control block, which reads
+the gain at the Vod that each level reaches and prints the worst common-mode
+error as fit_cm_error_mv. With the fault the fitted offset is 20.9 mV at tt.
+
+7.4 Model gain error below the transistors'
+-------------------------------------------
+
+The model's gain error is 0.0036 to 0.0048 percentage points smaller than
+the transistors' at every corner, for example 0.0399% against 0.0448% at
+ss_hot. The charge that the transistor stage holds on its summing node at
+the end of the amplify phase needs about 0.39 pF there, where the netlist's
+capacitors and the gates of the input pair give 0.20 pF. The rest is likely
+the input pair's coupling to the folding node, which moves with the output
+and holds no capacitor of the netlist. It is not modelled, and
+model_gain_match keeps half its 0.01% limit in hand.

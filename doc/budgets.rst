@@ -128,9 +128,9 @@ NMOS cascode      4 uA       24/2            4 of 6/2          46 mV at 0.4 V ou
 sink              4 units    2/7             single            84 mV at 0.4 V out
 ================  =========  ==============  ================  =====================
 
-The headroom bench holds the OTA gain at the ends of the swing to 62.5 dB at
-ss_hot and at least 70.0 dB at the other corners, with 75 to 78 dB at
-mid-scale.
+The headroom bench holds the OTA gain at the ends of the swing to 62.9 dB at
+ss_hot and at least 70.9 dB at the other corners, with 77.3 to 80.5 dB at
+mid-scale (.ci/run on a clean clone of 11f8679).
 
 6. Power
 ========

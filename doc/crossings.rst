@@ -43,26 +43,26 @@ The table gives the worst figure of each row at each crossing, from one run
 of ``make crossings`` on the design of this revision. A row with two figures
 (both steps, both gaps, both rails) shows the worse one.
 
-==========================  ======================  ============  ============  ===========  ============
+==========================  ======================  ============  =============  ===========  ============
 Row                         Limit                   ff 1.7 V hot  ss 1.9 V cold  ss caps low  ff caps high
-==========================  ======================  ============  ============  ===========  ============
-switch_resistance           <= 10 kOhm              3.30          4.37          5.45         2.48
-clock_gap                   >= 5, <= 30 ns          12.5          11.1          18.4         8.4
-clock_lead                  >= 3, <= 10 ns          5.8           4.9           7.3          4.1
-clock_edge                  <= 2 ns                 0.28          0.28          0.34         0.23
-output_hold                 >= 5 ns                 27.7          25.3          37.1         19.4
-function                    <= 4 mV                 0.70          0.31          0.54         0.48
-settling                    <= 0.1 %                0.00089       0.00004       0.00007      0.00025
-gain_error                  <= 0.3 %                0.068         0.032         0.051        0.048
-phase_margin                >= 60 deg               80.7          81.0          81.6         80.6
-cm_phase_margin             >= 45 deg               88.6          89.1          89.6         88.5
-cm_phase_margin_sampling    >= 45 deg               85.1          86.0          85.4         85.6
-gain_end                    >= 61 dB                58.8 (miss)   76.2          62.5         73.6
-noise, at 85 C              <= 150 uVrms            123.9         110.1         126.6        109.0
-cm_startup                  <= 30 mV                2.76          4.21          3.02         3.82
-start_state                 <= 2 mV                 0.21          0.19          0.29         0.21
-settling_500k (stretch)     <= 0.1 %                0.049         0.139 (miss)  0.071        0.127 (miss)
-==========================  ======================  ============  ============  ===========  ============
+==========================  ======================  ============  =============  ===========  ============
+switch_resistance           <= 10 kOhm              3.30          4.37           5.45         2.48
+clock_gap                   >= 5, <= 30 ns          12.5          11.1           18.4         8.4
+clock_lead                  >= 3, <= 10 ns          5.8           4.9            7.3          4.1
+clock_edge                  <= 2 ns                 0.28          0.28           0.34         0.23
+output_hold                 >= 5 ns                 27.7          25.3           37.1         19.4
+function                    <= 4 mV                 0.70          0.31           0.54         0.48
+settling                    <= 0.1 %                0.00089       0.00004        0.00007      0.00025
+gain_error                  <= 0.3 %                0.068         0.032          0.051        0.048
+phase_margin                >= 60 deg               80.7          81.0           81.6         80.6
+cm_phase_margin             >= 45 deg               88.6          89.1           89.6         88.5
+cm_phase_margin_sampling    >= 45 deg               85.1          86.0           85.4         85.6
+gain_end                    >= 61 dB                58.8 (miss)   76.2           62.5         73.6
+noise, at 85 C              <= 150 uVrms            123.9         110.1          126.6        109.0
+cm_startup                  <= 30 mV                2.76          4.21           3.02         3.82
+start_state                 <= 2 mV                 0.21          0.19           0.29         0.21
+settling_500k (stretch)     <= 0.1 %                0.049         0.139 (miss)   0.071        0.127 (miss)
+==========================  ======================  ============  =============  ===========  ============
 
 4. Misses
 =========

@@ -403,7 +403,7 @@ def read_columns(path, columns):
 
 
 def read_headroom(path):
-    levels, gains = read_printed(path, ["vod_level", "gain_db"])
+    levels, gains = read_printed(path, ["vod_op", "gain_db"])
     if len(levels) != len(gains) or len(levels) < 3:
         raise DatasheetError(f"{path}: {len(levels)} levels against {len(gains)} gains")
     return levels, gains
@@ -625,7 +625,7 @@ def main(argv=None):
     with plt.rc_context(STYLE):
         plot_settling(out / "settling.png", time, vod, parameters, by_name[SLOW_CORNER], settling, run, label)
         plot_ota_gain(out / "ota_gain.png", headroom, corners, gain_end, run, label)
-        plot_noise_groups(out / "noise_groups.png", noise_corner, temperature, groups, str(options.noise), label)
+        plot_noise_groups(out / "noise_groups.png", noise_corner, temperature, groups, str(options.noise), "make noise-groups on the schematic")
         plot_model_agreement(out / "model_agreement.png", ends, corners, agreement, run, label)
         plot_model_spectrum(out / "model_spectrum.png", sine, measured_sfdr, by_name[TYPICAL], sfdr, run, label)
 

@@ -32,8 +32,10 @@ differential axis. Its area is 18,756 um2 (110.1 um by 170.4 um).
 ## 1. Results
 
 The table gives each row of the specification and the project's own rows,
-with the worst figure over the corners. Every figure comes from the run of
-.ci/run on a clean clone that section 3 times, which runs `make check`:
+with the worst figure over the corners. The [datasheet](doc/datasheet.rst)
+gives each with its minimum, typical and maximum, and its curves. Every
+figure comes from one run of .ci/run on a clean clone of 11f8679, which runs
+`make check`:
 `signoff run signoff/balance_gain.toml` for the stage and `signoff run
 signoff/core.toml` for the core. In the stage every bench simulates bg_core from its
 capacitance extraction (source "extracted"), with the sampler and the clock
@@ -56,12 +58,12 @@ with temp=85.
 | offset_sigma, 40 seeded samples | at most 2 mV | 1.28 mV | tt | extracted |
 | noise at 85 C, a .noise estimate over both phases | at most 150 uVrms | 123.2 uVrms | ff, 85 C | extracted |
 | supply_current, 250 kS/s | at most 27 uA | 20.3 uA | tt | extracted |
-| model_agreement | at most 2 mV | not built | | model |
+| model_agreement, model against transistors over 12 input steps | at most 2 mV | 0.048 mV | ss_hot | model |
 | settling_500k (stretch), 0.7 us into φ2 | at most 0.1 % | 0.60 %, missed | ss_hot | extracted |
-| sfdr (stretch) | at least 66 dB | not built | | model |
+| sfdr (stretch), full-scale sine at 250 kS/s | at least 66 dB | 87.2 dB | ss_hot | model |
 | phase_margin_core, bg_core alone | at least 60 deg | 77.4 deg | ff_cold | extracted |
 | input_gm, short-circuit gm of each side | at least 60 uS | 71.1 uS | tt | extracted |
-| gain_end, OTA gain at Vod = ±1 V | at least 61 dB | 62.5 dB | ss_hot | extracted |
+| gain_end, OTA gain at Vod = ±1 V | at least 61 dB | 62.9 dB | ss_hot | extracted |
 | gain_error_mismatch, each of 40 samples | at most 0.3 % | 0.064 % | tt | extracted |
 | switch_resistance, 0.4 to 1.4 V | at most 10 kOhm | 7.47 kOhm | ss_cold | schematic |
 | cm_phase_margin_sampling, common-mode loop in φ1 | at least 45 deg | 85.2 deg | ff_hot | extracted |
@@ -70,15 +72,25 @@ with temp=85.
 | clock_lead, φ1e ahead of φ1 | 3 to 10 ns | 4.0 to 7.3 ns | ff_cold, ss_hot | extracted |
 | clock_edge, at the real gates | at most 2 ns | 0.36 ns | ss_cold | extracted |
 | output_hold, after the rising edge of clk | at least 5 ns | 19.4 ns | ff_cold | extracted |
+| model_gain_match, gain error of model against transistors | at most 0.01 % | 0.0048 % | ss_hot | model |
+| model_agreement_fast, the same over steps at a 1 MHz clock | at most 5 mV | 2.04 mV | ff_cold | model |
+| model_offset, fitted systematic offset | at most 0.5 mV | 0.0004 mV | ff_hot | model |
 
-The core configuration ends in SIGNOFF PASS, with zero DRC errors in Magic
-and KLayout and an LVS match in netgen. The 500 kS/s stretch row is missed,
-because the sampling capacitors were doubled for noise (design notes,
-section 5.2), and it gates nothing. The model rows are not built yet. The
-crossings of the ranges are run outside CI by `make crossings`, and every row
-holds there but the OTA gain at the ends of the swing at ff, 1.7 V and 85 C
-(58.8 dB), which stays listed in signoff/pending. The open items are listed
-in signoff/pending, which `make check` prints.
+Both configurations end in SIGNOFF PASS. The core has zero DRC errors in
+Magic and KLayout and an LVS match in netgen. The 500 kS/s stretch row is
+missed, because the sampling capacitors were doubled for noise (design
+notes, section 5.2), and it gates nothing. The model rows compare the
+real-number model, fitted at each corner from the block benches, with the
+same transistors (datasheet, section 7). All five planted faults of the
+stage and the one of the core are caught: a missing PMOS source unit
+(function 25.5 to 35.0 mV), a late early phase (clock_lead -0.5 to -0.3 ns),
+a missing sink unit (model_offset 18.1 to 24.5 mV), the model's gain held at
+mid-scale (model_gain_match 0.0165% at ss_hot) and the model's slew limit
+dropped (model_agreement_fast 7.4 to 91.3 mV), and crossed input straps in
+the layout (LVS). The crossings of the ranges are run outside CI by `make
+crossings`, and every row holds there but the OTA gain at the ends of the
+swing at ff, 1.7 V and 85 C (59.0 dB), which stays listed in signoff/pending
+with the later gain-of-4 setting. `make check` prints the list.
 
 ## 2. Ports
 
@@ -101,27 +113,32 @@ that edge (19.4 ns at ff_cold).
 ## 3. Use
 
 The project needs `signoff`, the sign-off tool of this flow, with ngspice,
-Magic, netgen, KLayout and the sky130A kit under `PDK_ROOT`. Only a run whose
-last line reads SIGNOFF PASS is signed off. While rows stay in
-signoff/pending, the run of the stage ends in SIGNOFF OPEN.
+Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under
+`PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The
+fit, its tests and the plots are Python with numpy, scipy, pytest and
+matplotlib.
 
 Two commands do all the set-up (tools/setup.sh installs the Debian packages
-that are missing) and then run:
+that are missing and the Python packages with pip) and then run:
 
 ```
 make demo     # the whole stage at tt over seven input samples, Vod at the end of each φ2
-make check    # the test command: make layout, then signoff run on every configuration in signoff/
+make check    # the test command: make test and make layout, then signoff run on every configuration in signoff/
 ```
 
 `make demo` prints vod0 to vod6 for inputs of +0.5, -0.5, +0.333, -0.333,
-+0.167, -0.167 and 0 V, and error_mv, the worst abs(Vod - 2 Vid). There is no
-Python measurement code yet, so `make check` runs no pytest. A run of .ci/run
-on a clean clone, with an empty HOME, took 3 minutes 31 seconds on 8 cores.
++0.167, -0.167 and 0 V, and error_mv, the worst abs(Vod - 2 Vid). `make
+test` runs the pytest tests of the fit and the datasheet generator, and the
+model's self-checking Icarus bench. The run of .ci/run on a clean clone of
+11f8679, with an empty HOME, took 16 minutes 2 seconds on 8 cores, 11 of
+them in the planted faults, which fit the model again at every corner.
 
 Further targets are listed below.
 
 | Target | What it does |
 |---|---|
+| `make test` | the pytest tests and the model's Icarus bench, also part of `make check` |
+| `make datasheet LABEL="..."` | redraws the datasheet's curves and table from the report of `make check` |
 | `make layout` | builds build/layout/bg_core.gds from the Magic scripts, failing on an empty GDS |
 | `make layout-block BLOCK=bg_ota` | builds one block alone, for its own checks |
 | `make layout-png` | redraws doc/bg_core_layout.png from the GDS with KLayout |
@@ -141,6 +158,8 @@ Further targets are listed below.
 | benches/ | ngspice decks, one for each row, the diagnostics margins and noise_groups, and the shared fixtures |
 | char/ | the gm/Id deck of `make gmid` and the crossings configuration |
 | signoff/ | the configurations of the stage and the core, the locked limits and the pending list |
+| model/ | the real-number model, its runner and Icarus bench, the fit and the model bench |
+| tests/ | pytest tests of the fit and the datasheet generator, with their inputs in tests/cases/ |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
-| tools/ | the set-up script and the layout picture's generator |
-| doc/ | budgets, design review, design notes, crossings and the layout picture |
+| tools/ | the set-up script, the layout picture's generator and the datasheet generator |
+| doc/ | datasheet and its curves, budgets, design review, design notes, crossings and the layout picture |

@@ -121,6 +121,15 @@ module tb_bg_stage;
         end
     endtask
 
+    // A reading that misses adds its numbers to the check's report
+    task automatic judge(input bit ok, input real vin, input real vod, input real expected,
+                         inout bit pass, inout string numbers);
+        if (!ok) begin
+            pass    = 1'b0;
+            numbers = {numbers, $sformatf("vin %g: vod %.9e, expected %.9e; ", vin, vod, expected)};
+        end
+    endtask
+
     // One sampling phase, then an amplify phase of the given length in ns.
     // The caller reads the output at its end, before clk rises again.
     task automatic cycle(input real level, input real amplify_ns);
@@ -172,10 +181,7 @@ module tb_bg_stage;
             cycle(vin[i], length[i]);
             t2       = T_START + $floor((length[i] * 1e-9 - T_START) / STEP) * STEP;
             expected = GAIN * vin[i] * (1.0 - $exp(-(t2 - T_START) / TAU));
-            if (!close(step_vod, expected, TOLERANCE)) begin
-                pass    = 1'b0;
-                numbers = {numbers, $sformatf("vin %g: vod %.9e, expected %.9e; ", vin[i], step_vod, expected)};
-            end
+            judge(close(step_vod, expected, TOLERANCE), vin[i], step_vod, expected, pass, numbers);
         end
         report("step", pass, numbers);
     endtask
@@ -190,10 +196,7 @@ module tb_bg_stage;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], 1995.5);
             expected = settled_output(vin[i]);
-            if (!close(settled_vod, expected, TOLERANCE)) begin
-                pass    = 1'b0;
-                numbers = {numbers, $sformatf("vin %g: vod %.9e, expected %.9e; ", vin[i], settled_vod, expected)};
-            end
+            judge(close(settled_vod, expected, TOLERANCE), vin[i], settled_vod, expected, pass, numbers);
         end
         report("settled_gain", pass, numbers);
     endtask
@@ -211,10 +214,7 @@ module tb_bg_stage;
             cycle(vin[i], 535.5);
             moved    = $floor((535.5e-9 - T_START) / STEP) * STEP;
             expected = (vin[i] > 0.0 ? 1.0 : -1.0) * SLOW_SLEW * moved;
-            if (!near(slew_vod, expected, 2.0 * SLOW_SLEW * STEP)) begin
-                pass    = 1'b0;
-                numbers = {numbers, $sformatf("vin %g: vod %.6e, expected %.6e; ", vin[i], slew_vod, expected)};
-            end
+            judge(near(slew_vod, expected, 2.0 * SLOW_SLEW * STEP), vin[i], slew_vod, expected, pass, numbers);
         end
         report("slew", pass, numbers);
     endtask
@@ -237,10 +237,7 @@ module tb_bg_stage;
             t2       = $floor((length[i] * 1e-9 - T_START) / STEP) * STEP;
             error    = scale * $asinh($sinh(GAIN * (vin[i] < 0.0 ? -vin[i] : vin[i]) / scale) * $exp(-t2 / TAU));
             expected = GAIN * vin[i] - (vin[i] < 0.0 ? -error : error);
-            if (!close(limit_vod, expected, TOLERANCE)) begin
-                pass    = 1'b0;
-                numbers = {numbers, $sformatf("vin %g: vod %.9e, expected %.9e; ", vin[i], limit_vod, expected)};
-            end
+            judge(close(limit_vod, expected, TOLERANCE), vin[i], limit_vod, expected, pass, numbers);
         end
         report("limit", pass, numbers);
     endtask
@@ -255,10 +252,7 @@ module tb_bg_stage;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], 1995.5);
             expected = GAIN * (vin[i] + VOS);
-            if (!close(offset_vod, expected, TOLERANCE)) begin
-                pass    = 1'b0;
-                numbers = {numbers, $sformatf("vin %g: vod %.9e, expected %.9e; ", vin[i], offset_vod, expected)};
-            end
+            judge(close(offset_vod, expected, TOLERANCE), vin[i], offset_vod, expected, pass, numbers);
         end
         report("offset", pass, numbers);
     endtask

@@ -231,6 +231,7 @@ def main():
     log = simulate(corner, "headroom", headroom_deck(corner))
     levels, gains = fit.read_values(log, "vod_op"), fit.read_values(log, "gain_db")
     coefficients, gain_misfit = fit.fit_inverse_gain(levels, gains)
+    report |= {f"a_coef{k}": coefficient for k, coefficient in enumerate(coefficients)}
     report["fit_gain_misfit_db"] = gain_misfit
     report["fit_cm_error_mv"] = float(max(abs(fit.read_values(log, "cm_op_mv"))))
 

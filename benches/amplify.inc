@@ -61,7 +61,7 @@ Rdcsn   sumn   dcsn 1g noisy=0
 
 * The paths draw no current from the outputs. Each takes its output level
 * from a copy, since 1 GOhm beside an output resistance near 100 MOhm would
-* take up to 1.7 dB off the OTA gain that the headroom bench reads.
+* take up to 2.6 dB off the OTA gain that the headroom bench reads.
 Efbp    fbp    0    outp 0 1
 Efbn    fbn    0    outn 0 1
 Rdcfp   sump   fbp  1g noisy=0

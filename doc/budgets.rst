@@ -10,9 +10,9 @@ The budgets below were set before the devices were sized and revised once
 the first circuit had been run, as the design notes record. Device data come
 from ``make gmid`` (gm/Id of the kit's 1.8 V devices at 27 C) and ``make
 margins`` (operating point of the OTA on the schematic). Measured figures
-come from ``make check``, whose stage configuration simulates the extracted
-bg_core with the schematic sampler and clock generator, as the README results
-table gives them.
+come from the run of .ci/run on a clean clone of 11f8679 (``make check``),
+whose stage configuration simulates the extracted bg_core with the schematic
+sampler and clock generator, as the README results table gives them.
 
 1. Loads and feedback factor
 ============================
@@ -130,12 +130,15 @@ sink              4 units    2/7             single            84 mV at 0.4 V ou
 
 The headroom bench holds the OTA gain at the ends of the swing to 62.9 dB at
 ss_hot and at least 70.9 dB at the other corners, with 77.3 to 80.5 dB at
-mid-scale (.ci/run on a clean clone of 11f8679).
+mid-scale (extracted core).
 
 6. Power
 ========
 
-The supply current at tt, 1.8 V and 250 kS/s is shared as follows.
+The supply current at tt, 1.8 V and 250 kS/s is shared as follows. The
+Design column gives the nominal branch currents, and for the clock generator
+the draw that the clocks bench read on the schematic at tt before it ran the
+whole stage (design notes, section 3.1).
 
 =========================  ===========  ==================
 Block                      Budget       Design
@@ -146,5 +149,5 @@ bg_clocks, with the gates  1 uA         0.47 uA
 total                      17 to 19 uA  20.5 uA
 =========================  ===========  ==================
 
-The current bench reads 20.3 uA, against the 27 uA limit and the 22 uA kept
-at typical.
+The current bench reads 20.3 uA on the extracted core, against the 27 uA
+limit and the 22 uA kept at typical.

@@ -40,7 +40,10 @@ and one run takes about 2.5 minutes on 8 cores.
 ==========
 
 The table gives the worst figure of each row at each crossing, from one run
-of ``make crossings`` on the design of this revision. A row with two figures
+of ``make crossings`` at 2fc4e53, on the extracted core with the sampler and
+the clock generator as schematics. The circuit has not changed since, and
+the one later change to the layout scripts gives the same extracted
+netlist. A row with two figures
 (both steps, both gaps, both rails) shows the worse one.
 
 ==========================  ======================  ============  =============  ===========  ============

@@ -6,11 +6,13 @@
 balance-gain design notes
 =====================================
 
-Each note gives a failure met while the first circuit was built, its cause
-and the fix. Figures of the present design name the bench and corner that
-gave them, all on the schematic. Figures of an earlier sizing come from runs
-of that sizing, which are not kept, and the charge figures of section 2 from
-transients of one gate into 1 pF, which are not kept either.
+Each note gives a failure met while the design was built, its cause and the
+fix. In sections 1 to 4 the figures name the bench and corner that gave
+them, from single runs with ``signoff sim`` on the schematic, which are not
+kept. Figures of an earlier sizing come from runs of that sizing, which are
+not kept either, nor are the transients of one gate into 1 pF behind the
+charge figures of section 2. Sections 5 to 7 say at their head which runs
+their figures come from.
 
 1. Core
 =======
@@ -136,8 +138,8 @@ Resetting Cr to vcm pulled the common mode to 0.73 V, but the function bench
 applies its full-scale levels first, before the drift matters, and read
 0.47 mV. The planted OTA fault is a PMOS source unit left out of one side,
 in the schematic and the layout script alike, which reads 25.5 to 35.0 mV
-at every corner on the extracted core (the faults section of ``make
-check``). A tap of the early phase
+at every corner on the extracted core (the faults section of the run of
+.ci/run on a clean clone of 11f8679). A tap of the early phase
 inside the delay line cannot make phi1e fall late, since phi1e is phi1 gated
 by the tap, so the planted clock fault feeds the tap inverter from phi1b.
 
@@ -204,6 +206,10 @@ extraction, and the 500 kS/s settling is left as a missed stretch row.
 
 6. Layout
 =========
+
+The failing figures of this section come from ``make check`` runs on the
+extracted core before each fix, which are not kept, and the figures after
+each fix from the run of .ci/run on a clean clone of 11f8679.
 
 6.1 Output common mode 30 mV low on the extracted core
 ------------------------------------------------------

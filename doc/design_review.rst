@@ -49,9 +49,10 @@ Rows 1 to 7 come from the first review and rows 8 to 10 from the second.
 ===  ==========================================  ========  ==========================================  ==============================
 
 Case 8 was run at every corner: the common mode 50 cycles after either rail
-lies 0.01 to 0.39 mV from the start state (start_state, ``make check``), so
-the forced start is the state the stage reaches. Case 10 reads 19.4 ns at
-ff_cold and 37.1 ns at ss_hot (output_hold, ``make check``).
+lies 0.01 to 0.39 mV from the start state (start_state), so the forced
+start is the state the stage reaches. Case 10 reads 19.4 ns at ff_cold and
+37.1 ns at ss_hot (output_hold). Both come from the run of .ci/run on a
+clean clone of 11f8679, on the extracted core.
 
 2. Review of the first circuit
 ==============================
@@ -59,8 +60,10 @@ ff_cold and 37.1 ns at ss_hot (output_hold, ``make check``).
 The landed first circuit was read as netlists and waveforms and run at its
 five corners, at four crossing corners and with diagnostic decks. The table
 lists each finding with its failing case, its severity, the repair and the
-bench or run that covers it. Figures are those of the configuration run named
-in the README results table.
+bench or run that covers it. The failing cases give figures of the first
+circuit on the schematic, from single runs that are not kept. The figures
+of the repairs are those of the run named in the README results table, on
+the extracted core.
 
 ===  ==========================================  ========  ==========================================  ==============================
 #    Failing case                                Severity  Repair                                      Covered by

@@ -84,12 +84,9 @@ def clock_and_inputs(levels, period):
     ])
 
 
-def stage_deck(corner, title, levels, period, data):
-    stop = len(levels) * period
-    return deck(corner, title, f"""
-.include {BENCHES / 'stage.inc'}
-.include {BENCHES / 'short_start.inc'}
-{clock_and_inputs(levels, period)}
+def recorded_transient(stop, data):
+    """Control block that writes Vod of a transient to a data file."""
+    return f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,59 +95,28 @@ tran 1n {stop:.6g} 0 1n
 let vod = v(outp) - v(outn)
 wrdata {data} vod
 .endc
-""")
+"""
+
+
+def stage_deck(corner, title, levels, period, data):
+    body = "\n".join([f".include {BENCHES / 'stage.inc'}", f".include {BENCHES / 'short_start.inc'}",
+                      clock_and_inputs(levels, period)])
+    return deck(corner, title, body + recorded_transient(len(levels) * period, data))
 
 
 def step_deck(corner, data):
-    return deck(corner, "model fit: full-scale steps of the stage", f"""
-.include {BENCHES / 'steps.inc'}
-.control
-set wr_singlescale
-set wr_vecnames
-save outp outn
-tran 1n 44.1u 0 1n
-let vod = v(outp) - v(outn)
-wrdata {data} vod
-.endc
-""")
+    return deck(corner, "model fit: full-scale steps of the stage",
+                f".include {BENCHES / 'steps.inc'}" + recorded_transient(44.1e-6, data))
 
 
 def headroom_deck(corner):
-    """The sweep of the headroom bench, with the gain read at the Vod that each level reaches.
-
-    An offset of the OTA moves Vod off the level by twice its value, and the
-    output common mode off vcm, which voids a headroom run but not a fit. The
-    common-mode error is printed instead.
-    """
-    return deck(corner, "model fit: OTA gain against output level", f"""
-.include {BENCHES / 'headroom.inc'}
-.control
-let level = -1
-while level < 1.001
-  alterparam vod_dc = $&level
-  reset
-  alter @vsump[acmag] = 0.5
-  alter @vsumn[acmag] = 0.5
-  alter @vsumn[acphase] = 180
-  op
-  let vod_op = v(outp) - v(outn)
-  let cm_op_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
-  print vod_op cm_op_mv
-  ac lin 1 10 10
-  let gain_db = real(db(mag(v(outp) - v(outn))/mag(v(sump) - v(sumn))))
-  print gain_db
-  destroy all
-  let level = level + 0.0625
-end
-.endc
-""")
+    return deck(corner, "model fit: OTA gain against output level", f".include {BENCHES / 'headroom.inc'}")
 
 
 def capacitor_deck(corner, devices):
     """Sampling capacitors and input gates as the simulator evaluates them at the corner."""
     gates = " + ".join(f"@m.xcore.{instance}.m{model}[cgg]" for instance, model in devices)
     return deck(corner, "model fit: capacitors at the summing node", f"""
-.param phase1=0
 .include {BENCHES / 'amplify.inc'}
 xcore sump sumn outp outn outp outn vcm iref phi1 phi1b phi2 phi2b vdd vss bg_core
 .control

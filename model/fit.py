@@ -22,6 +22,17 @@ class FitError(Exception):
 # Reading simulation output
 # ----------------------------------------------------------------------------
 
+def finite_numbers(words, what):
+    """An array of the words as numbers, every one finite."""
+    try:
+        values = np.array(words, dtype=float)
+    except ValueError:
+        raise FitError(f"{what}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{what}: a value is not finite")
+    return values
+
+
 def read_table(path, columns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -34,12 +45,7 @@ def read_table(path, columns):
     header, rows = lines[0], lines[1:]
     if len(header) != columns or any(len(row) != columns for row in rows):
         raise FitError(f"{path}: expected {columns} columns in every line")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise FitError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
+    data = finite_numbers(rows, path)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise FitError(f"{path}: the time column does not rise")
     return data.T
@@ -50,13 +56,7 @@ def read_values(text, name):
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
     if not found:
         raise FitError(f"no value of {name} was printed")
-    try:
-        values = np.array(found, dtype=float)
-    except ValueError:
-        raise FitError(f"a value of {name} is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise FitError(f"a value of {name} is not finite")
-    return values
+    return finite_numbers(found, name)
 
 
 def value_at(time, signal, when):

@@ -394,12 +394,9 @@ def read_columns(path, columns):
     if any(len(line.split()) != columns for line in lines):
         raise DatasheetError(f"{path}: expected {columns} columns in every line")
     try:
-        data = np.loadtxt(lines, ndmin=2)
-    except ValueError:
-        raise DatasheetError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: a value is not finite")
-    return data.T
+        return fit.finite_numbers([line.split() for line in lines], path).T
+    except fit.FitError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_headroom(path):

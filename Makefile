@@ -11,7 +11,7 @@ LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
 
-.PHONY: setup test check datasheet demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png clean
+.PHONY: setup test check datasheet demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png logic clean
 
 setup:
 	@bash tools/setup.sh
@@ -20,7 +20,7 @@ setup:
 # Sign-off, the test command
 # ----------------------------------------------------------------------------
 
-check: setup test layout
+check: setup test layout logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items, signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -45,22 +45,22 @@ datasheet:
 # ----------------------------------------------------------------------------
 
 # whole stage at typical, output at the end of each amplify phase
-demo: setup
+demo: setup logic
 	signoff sim $(CONFIG) function --corner tt --out build/demo
 
-sim: setup
+sim: setup logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # 50 cycles from the plain operating point against the short start, at tt
-record-start: setup
+record-start: setup logic
 	signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
 
 # saturation margins of the output branches at Vod = -1, 0 and +1 V
-margins: setup
+margins: setup logic
 	signoff sim $(CONFIG) margins --corner $(CORNER) --schematic --out build/margins/$(CORNER)
 
 # amplify-phase noise by group of devices, at 85 C
-noise-groups: setup
+noise-groups: setup logic
 	signoff sim $(CONFIG) noise_groups --corner $(CORNER) --schematic --at temp=85 --out build/noise-groups/$(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -68,11 +68,12 @@ noise-groups: setup
 # ----------------------------------------------------------------------------
 
 CROSSINGS        := ff_1v7_hot ss_1v9_cold ss_caplow_hot ff_caphigh_cold
-CROSSING_BENCHES := switch clocks function settle gain loop cmloop cmloop_sampling headroom noise startup settle_fast
+CROSSING_BENCHES := switch clocks function settle gain loop cmloop cmloop_sampling headroom noise startup settle_fast \
+                    function4 settle4 loop4 noise4 gain_switch
 
 # Runs go eight at a time, each into its own folder, and the summary keeps
 # the order of the lists above.
-crossings: setup layout
+crossings: setup layout logic
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1 || true'
@@ -100,6 +101,17 @@ layout-block:
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+# routed setting latch as SPICE of the kit's cells, with its timing reports
+logic: build/logic/bg_gain_sync.spice
+
+build/logic/bg_gain_sync.spice: logic/bg_gain_sync.sv logic/bg_gain_sync.sdc logic/config.mk logic/flow.sh $(wildcard logic/*.tcl)
+	@mkdir -p build
+	bash logic/flow.sh > build/logic.log 2>&1 || { tail -20 build/logic.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Device characterisation

@@ -6,8 +6,9 @@
 * Supplies, references and static phases
 * ----------------------------------------------------------------------------
 
-* phase1 is 1 in the sampling phase and 0 in the amplify phase
-.param phase1=0
+* phase1 is 1 in the sampling phase and 0 in the amplify phase, and gain4
+* is 1 at gain 4. A deck changes either by alterparam and reset.
+.param phase1=0 gain4=0
 Vdd     vdd    0    {vdd}
 Vss     vss    0    0
 Vcm     vcm    0    0.9
@@ -18,6 +19,10 @@ Vphi1e  phi1e  0    {vdd*phase1}
 Vphi1eb phi1eb 0    {vdd*(1-phase1)}
 Vphi2   phi2   0    {vdd*(1-phase1)}
 Vphi2b  phi2b  0    {vdd*phase1}
+Vphi2f  phi2f  0    {vdd*(1-phase1)*(1-gain4)}
+Vphi2fb phi2fb 0    {vdd*(1-(1-phase1)*(1-gain4))}
+Vphi2r  phi2r  0    {vdd*(1-phase1)*gain4}
+Vphi2rb phi2rb 0    {vdd*(1-(1-phase1)*gain4)}
 
 * ----------------------------------------------------------------------------
 * Core, sampler and load
@@ -32,7 +37,7 @@ Rinn    srcn   inn  2k
 
 * Each bench places the core. The loop benches open both loops between the
 * OTA outputs and the rest of the stage, where the sense ports of the core sit.
-xsampler inp inn vcm outp outn ssump ssumn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss bg_sampler
+xsampler inp inn vcm outp outn ssump ssumn phi1 phi1b phi1e phi1eb phi2 phi2b phi2f phi2fb phi2r phi2rb vdd vss bg_sampler
 Xloadp   outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xloadn   outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

@@ -17,12 +17,15 @@ Iref   vdd   iref 1u
 * Stage with its source impedances and load
 * ----------------------------------------------------------------------------
 
-* Each bench drives clkin, srcp and srcn.
-Rclk   clkin clk  1k
-Rinp   srcp  inp  2k
-Rinn   srcn  inn  2k
+* Each bench drives clkin, srcp and srcn, and gain4src and rstsrc, most of
+* them through gain2.inc or gain4.inc.
+Rclk   clkin   clk   1k
+Rinp   srcp    inp   2k
+Rinn   srcn    inn   2k
+Rgain4 gain4src gain4 1k
+Rrst   rstsrc  rst_n 1k
 
-xdut   inp inn outp outn vcm iref clk vdd vss bg_stage
+xdut   inp inn outp outn vcm iref clk gain4 rst_n vdd vss bg_stage
 
 * SAR array
 Xloadp outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

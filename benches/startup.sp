@@ -6,6 +6,7 @@ startup: output common mode after 50 cycles from either rail
 .param vdd=1.8
 .include stage.inc
 .include start.inc
+.include gain2.inc
 
 Vclk   clkin 0 PULSE({vdd} 0 1.999u 2n 2n 1.998u 4u)
 Vinp   srcp  0 0.9

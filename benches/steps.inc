@@ -4,6 +4,7 @@
 
 .include stage.inc
 .include short_start.inc
+.include gain2.inc
 
 * Each amplify phase lasts 20 us, so the output reaches its final value.
 * +0.5 V is sampled in the first cycle and -0.5 V in the second.

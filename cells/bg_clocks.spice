@@ -2,7 +2,7 @@
 * bg_clocks.spice   non-overlapping clock generator
 * ----------------------------------------------------------------------------
 
-.subckt bg_clocks clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss
+.subckt bg_clocks clk g4 g4b phi1 phi1b phi1e phi1eb phi2 phi2b phi2f phi2fb phi2r phi2rb vdd vss
 
 * Logic pfets use l=0.18. At l=0.15 an off pfet leaks 45 nA per um at ff_hot,
 * which took the generator past 1 uA.
@@ -82,16 +82,37 @@ Xsharp2bn   sharp2b        line2_4        vss     vss  sky130_fd_pr__nfet_01v8 w
 Xsharp2bp   sharp2b        line2_4        vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xsharp2n    sharp2         sharp2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xsharp2p    sharp2         sharp2b        vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xdrive2bn   drive2b        sharp2         vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xdrive2bp   drive2b        sharp2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xdrive2n    drive2         sharp2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xdrive2p    drive2         sharp2b        vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xdrive2bn   drive2b        sharp2         vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; also drives the gated phases
+Xdrive2bp   drive2b        sharp2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xdrive2n    drive2         sharp2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xdrive2p    drive2         sharp2b        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * output buffers
 Xphi2n      phi2           drive2b        vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 1.3 ns into 150 fF at ss_cold
 Xphi2p      phi2           drive2b        vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 Xphi2bn     phi2b          drive2         vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xphi2bp     phi2b          drive2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
+
+* gated phases, phi2f = phi2 and not g4, phi2r = phi2 and g4
+* Each is one gate on phi2's own drive nets, so its edges follow phi2's. The
+* series pair is twice the width of the phi2 buffer's device, into half its
+* load. g4 moves only while phi2 is low, so neither phase can glitch.
+Xphi2fpa    phi2f          drive2b        stack2f vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
+Xphi2fpb    stack2f        g4             vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
+Xphi2fna    phi2f          drive2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xphi2fnb    phi2f          g4             vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xphi2fbna   phi2fb         drive2         stack2fb vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xphi2fbnb   stack2fb       g4b            vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xphi2fbpa   phi2fb         drive2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.18 ad=0.377  as=0.377  pd=3.18  ps=3.18
+Xphi2fbpb   phi2fb         g4b            vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.18 ad=0.377  as=0.377  pd=3.18  ps=3.18
+Xphi2rpa    phi2r          drive2b        stack2r vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
+Xphi2rpb    stack2r        g4b            vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
+Xphi2rna    phi2r          drive2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xphi2rnb    phi2r          g4b            vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+Xphi2rbna   phi2rb         drive2         stack2rb vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xphi2rbnb   stack2rb       g4             vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xphi2rbpa   phi2rb         drive2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.18 ad=0.377  as=0.377  pd=3.18  ps=3.18
+Xphi2rbpb   phi2rb         g4             vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.18 ad=0.377  as=0.377  pd=3.18  ps=3.18
 
 * ----------------------------------------------------------------------------
 * Early phase
@@ -139,8 +160,12 @@ cw_line2_3         line2_3        vss  2f ; wire load
 cw_line2_4         line2_4        vss  2f ; wire load
 cw_sharp2b         sharp2b        vss  2f ; wire load
 cw_sharp2          sharp2         vss  2f ; wire load
-cw_drive2b         drive2b        vss  2f ; wire load
-cw_drive2          drive2         vss  2f ; wire load
+cw_drive2b         drive2b        vss  3f ; wire load
+cw_drive2          drive2         vss  3f ; wire load
+cw_stack2f         stack2f        vss  2f ; wire load
+cw_stack2fb        stack2fb       vss  2f ; wire load
+cw_stack2r         stack2r        vss  2f ; wire load
+cw_stack2rb        stack2rb       vss  2f ; wire load
 cw_early1          early1         vss  2f ; wire load
 cw_drive1eb        drive1eb       vss  2f ; wire load
 cw_stack1e         stack1e        vss  2f ; wire load

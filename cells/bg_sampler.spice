@@ -19,38 +19,55 @@ Xmp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd
 * Sampling network
 * ----------------------------------------------------------------------------
 
-.subckt bg_sampler inp inn vcm outp outn sump sumn phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss
+.subckt bg_sampler inp inn vcm outp outn sump sumn phi1 phi1b phi1e phi1eb phi2 phi2b phi2f phi2fb phi2r phi2rb vdd vss
 
-* capacitors, one 2 pF unit each
-* Units twice the 1 pF first cut bring the noise at 85 C from 146 uV to 125 uV
-* on the schematic, and cost the 500 kS/s settling.
-Xcs_p sump bsp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xcf_p sump bfp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xcs_n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xcf_n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* capacitors, four equal 1 pF units a side
+* Cs is two units, Cf1 one and Cf2 one. Cf2 joins Cf1 at gain 2 and Cs at
+* gain 4, so both ratios come from equal units and carry no edge fringe.
+* Four units a side hold the noise at 85 C near 125 uV, as the earlier 2 pF
+* units did.
+Xcs1_p sump bsp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcs2_p sump bsp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcf1_p sump bf1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcf2_p sump bf2p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcs1_n sumn bsn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcs2_n sumn bsn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcf1_n sumn bf1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcf2_n sumn bf2n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * sampling phase
-Xinput_sp    inp  bsp  phi1  phi1b  vdd vss bg_gate
-Xinput_fp    inp  bfp  phi1  phi1b  vdd vss bg_gate
-Xinput_sn    inn  bsn  phi1  phi1b  vdd vss bg_gate
-Xinput_fn    inn  bfn  phi1  phi1b  vdd vss bg_gate
-Xsumming_p   sump vcm  phi1e phi1eb vdd vss bg_gate
-Xsumming_n   sumn vcm  phi1e phi1eb vdd vss bg_gate
-Xshort       outp outn phi1  phi1b  vdd vss bg_gate
+Xinput_sp     inp  bsp  phi1  phi1b  vdd vss bg_gate
+Xinput_f1p    inp  bf1p phi1  phi1b  vdd vss bg_gate
+Xinput_f2p    inp  bf2p phi1  phi1b  vdd vss bg_gate
+Xinput_sn     inn  bsn  phi1  phi1b  vdd vss bg_gate
+Xinput_f1n    inn  bf1n phi1  phi1b  vdd vss bg_gate
+Xinput_f2n    inn  bf2n phi1  phi1b  vdd vss bg_gate
+Xsumming_p    sump vcm  phi1e phi1eb vdd vss bg_gate
+Xsumming_n    sumn vcm  phi1e phi1eb vdd vss bg_gate
+Xshort        outp outn phi1  phi1b  vdd vss bg_gate
 
 * amplify phase
-Xreference_p bsp  vcm  phi2  phi2b  vdd vss bg_gate
-Xreference_n bsn  vcm  phi2  phi2b  vdd vss bg_gate
-Xfeedback_p  bfp  outp phi2  phi2b  vdd vss bg_gate
-Xfeedback_n  bfn  outn phi2  phi2b  vdd vss bg_gate
+Xreference_p  bsp  vcm  phi2  phi2b  vdd vss bg_gate
+Xreference_n  bsn  vcm  phi2  phi2b  vdd vss bg_gate
+Xfeedback1_p  bf1p outp phi2  phi2b  vdd vss bg_gate
+Xfeedback1_n  bf1n outn phi2  phi2b  vdd vss bg_gate
+
+* Cf2, feedback at gain 2 and reference at gain 4
+Xfeedback2_p  bf2p outp phi2f phi2fb vdd vss bg_gate
+Xfeedback2_n  bf2n outn phi2f phi2fb vdd vss bg_gate
+Xreference2_p bf2p vcm  phi2r phi2rb vdd vss bg_gate
+Xreference2_n bf2n vcm  phi2r phi2rb vdd vss bg_gate
 
 * bottom-plate loads
-* Each load holds 60 fF of plate-to-substrate parasitic, which the MIM model
-* leaves out, and 40 um of route to the gates.
-cw_bsp bsp vss 64f ; wire load
-cw_bfp bfp vss 64f ; wire load
-cw_bsn bsn vss 64f ; wire load
-cw_bfn bfn vss 64f ; wire load
+* Each 1 pF unit has about 30 fF of plate-to-substrate parasitic, which the
+* MIM model leaves out. Cs adds 4 fF of route, Cf1 4 fF and Cf2, which
+* reaches both the output and vcm gates, 6 fF.
+cw_bsp  bsp  vss 64f ; wire load
+cw_bf1p bf1p vss 34f ; wire load
+cw_bf2p bf2p vss 36f ; wire load
+cw_bsn  bsn  vss 64f ; wire load
+cw_bf1n bf1n vss 34f ; wire load
+cw_bf2n bf2n vss 36f ; wire load
 
 * summing-node loads
 * The top plates reach the input pair over about 80 um. These nets are ports,

@@ -2,9 +2,12 @@
 # bench.py   model fit and model against transistors at one corner
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import subprocess
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +32,28 @@ SINE_PERIODS = 101
 SINE_AMPLITUDE = 0.5
 TRANSISTOR_RELTOL = 1e-5
 
-PARAMETERS = ["GAIN_IDEAL", "BETA"] + [f"A_COEF{k}" for k in range(fit.GAIN_DEGREE + 1)] + \
-             ["TAU", "SLEW", "T_START", "VOS", "NOISE_RMS"]
+SHARED_PARAMETERS = [f"A_COEF{k}" for k in range(fit.GAIN_DEGREE + 1)] + ["VOS", "NOISE_RMS"]
+POLL_SECONDS      = 0.5
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Input scale, step bench, pin levels and model names of one gain setting."""
+
+    gain:  int
+    scale: float
+    steps: str
+    pins:  str
+    names: tuple
+
+
+# names of G0, beta, tau, slew and start in the model
+SETTINGS = {
+    2: Setting(2, 1.0, "steps.inc",  "gain2.inc",
+               ("GAIN_IDEAL",  "BETA",       "TAU",       "SLEW",       "T_START")),
+    4: Setting(4, 0.5, "steps4.inc", "gain4.inc",
+               ("GAIN4_IDEAL", "GAIN4_BETA", "GAIN4_TAU", "GAIN4_SLEW", "GAIN4_START")),
+}
 
 
 class Corner:
@@ -98,74 +121,105 @@ wrdata {data} vod
 """
 
 
-def stage_deck(corner, title, levels, period, data):
+def stage_deck(corner, setting, title, levels, period, data):
     body = "\n".join([f".include {BENCHES / 'stage.inc'}", f".include {BENCHES / 'short_start.inc'}",
-                      clock_and_inputs(levels, period)])
+                      f".include {BENCHES / setting.pins}", clock_and_inputs(levels, period)])
     return deck(corner, title, body + recorded_transient(len(levels) * period, data))
 
 
-def step_deck(corner, data):
-    return deck(corner, "model fit: full-scale steps of the stage",
-                f".include {BENCHES / 'steps.inc'}" + recorded_transient(44.1e-6, data))
+def step_deck(corner, setting, data):
+    return deck(corner, f"model fit: full-scale steps of the stage at gain {setting.gain}",
+                f".include {BENCHES / setting.steps}" + recorded_transient(44.1e-6, data))
 
 
 def headroom_deck(corner):
     return deck(corner, "model fit: OTA gain against output level", f".include {BENCHES / 'headroom.inc'}")
 
 
-def capacitor_deck(corner, devices):
-    """Sampling capacitors and input gates as the simulator evaluates them at the corner."""
+def capacitor_deck(corner, devices, gain):
+    """Sampler units and input gates as the simulator evaluates them at the corner and gain."""
     gates = " + ".join(f"@m.xcore.{instance}.m{model}[cgg]" for instance, model in devices)
-    return deck(corner, "model fit: capacitors at the summing node", f"""
+    units = "\n".join(f"let {unit}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]" for unit in fit.SAMPLER_UNITS)
+    setting = "alterparam gain4 = 1\nreset\n" if gain == 4 else ""
+    return deck(corner, f"model fit: capacitors at the summing node, gain {gain}", f"""
 .include {BENCHES / 'amplify.inc'}
 xcore sump sumn outp outn outp outn vcm iref phi1 phi1b phi2 phi2b vdd vss bg_core
 .control
-op
-let sampling_f = 1e15*@c.xsampler.xcs_p.c1[capacitance]
-let feedback_f = 1e15*@c.xsampler.xcf_p.c1[capacitance]
+{setting}op
+{units}
 let gates_f = 1e15*({gates})
-print sampling_f feedback_f gates_f
+print {" ".join(f"{unit}_f" for unit in fit.SAMPLER_UNITS)} gates_f
 .endc
 """)
 
 
-def simulate(corner, name, text):
-    """Run one deck in the corner's folder; any ngspice error ends the bench."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
+def ngspice_log(corner, name, returncode):
+    """The run's output, or the first ngspice error as a FitError."""
+    log = "".join((corner.folder / f"{name}.{stream}").read_text() for stream in ("log", "err"))
     failed = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-    if done.returncode != 0 or failed:
-        raise fit.FitError(f"ngspice failed on {path.name}: {failed[0] if failed else done.returncode}")
+    if returncode != 0 or failed:
+        raise fit.FitError(f"ngspice failed on {name}.sp: {failed[0] if failed else returncode}")
     return log
+
+
+def simulate(corner, decks):
+    """Run the decks side by side in the corner's folder, one ngspice thread each.
+
+    The first deck to fail ends the bench, and the runs still going are
+    stopped. Output and errors go to separate files, since the two streams
+    of one run could otherwise split each other's lines.
+    """
+    running = {}
+    try:
+        for name, text in decks.items():
+            path = corner.folder / f"{name}.sp"
+            path.write_text(text)
+            with open(corner.folder / f"{name}.log", "w") as log, open(corner.folder / f"{name}.err", "w") as err:
+                try:
+                    running[name] = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=log,
+                                                     stderr=err, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                except OSError as error:
+                    raise fit.FitError(f"ngspice can't start on {path.name}: {error.strerror}") from None
+        logs = {}
+        while running:
+            for name, process in list(running.items()):
+                if process.poll() is not None:
+                    del running[name]
+                    logs[name] = ngspice_log(corner, name, process.returncode)
+            if running:
+                time.sleep(POLL_SECONDS)
+        return logs
+    finally:
+        for process in running.values():
+            process.kill()
+            process.wait()
 
 
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 
-def write_parameters(corner, values):
+def write_parameters(corner, setting, values):
     lines = ["// " + "-" * 76,
-             "// bg_params.svh   fitted parameters, corner " + corner.name,
+             f"// bg_params.svh   fitted parameters, corner {corner.name}, gain {setting.gain}",
              "// " + "-" * 76,
              "",
              "// Generated by model/bench.py from the block simulations of this run.",
              ""]
-    lines += [f"localparam real {name:<10} = {values[name]:.12e};" for name in PARAMETERS]
+    names = list(setting.names) + SHARED_PARAMETERS
+    lines += [f"localparam real {name:<11} = {values[name]:.12e};" for name in names]
     (corner.folder / "bg_params.svh").write_text("\n".join(lines) + "\n")
 
 
-def run_model(corner, name, inputs, period, noise):
+def run_model(corner, setting, name, inputs, period, noise):
     stimulus = corner.folder / f"{name}_stimulus.txt"
     result = corner.folder / f"{name}_model.txt"
     stimulus.write_text("".join(f"{value:.12e}\n" for value in inputs))
     binary = corner.folder / f"{name}.vvp"
     compile_line = ["iverilog", "-g2012", "-o", str(binary), "-I", str(corner.folder),
-                    f"-DPERIOD_NS={period * 1e9:.6g}", f"-DNOISE_SCALE={1.0 if noise else 0.0}",
-                    str(ROOT / "model/bg_stage.sv"), str(ROOT / "model/run_bg_stage.sv")]
+                    f"-DPERIOD_NS={period * 1e9:.6g}", f"-DNOISE_SCALE={1.0 if noise else 0.0}"]
+    compile_line += ["-DGAIN4"] if setting.gain == 4 else []
+    compile_line += [str(ROOT / "model/bg_stage.sv"), str(ROOT / "model/run_bg_stage.sv")]
     for command in (compile_line, ["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+result={result}"]):
         done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
         if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
@@ -188,27 +242,45 @@ def ends_of_phases(data, count, period):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser(description="model fit and model against transistors at one corner")
+    parser.add_argument("--gain", type=int, choices=sorted(SETTINGS), default=2)
+    setting = SETTINGS[parser.parse_args(arguments).gain]
     corner = Corner(os.environ)
-    netlist = corner.netlist.read_text()
+    try:
+        netlist = corner.netlist.read_text()
+    except OSError as error:
+        raise fit.FitError(f"the netlist can't be read: {error}") from None
+    core = fit.subcircuit(netlist, "bg_core")
+    devices = fit.gate_devices(core)
+    if not devices:
+        raise fit.FitError("no transistor of bg_core has its gate on sump")
+    levels = [setting.scale * level for level in LEVELS]
     report = {}
 
+    # transistor decks, all at once
+    decks = {"headroom":   headroom_deck(corner),
+             "capacitors": capacitor_deck(corner, devices, setting.gain),
+             "step":       step_deck(corner, setting, "step.txt"),
+             "zero":       stage_deck(corner, setting, "model fit: stage with zero input", [0.0] * 3,
+                                      SLOW_PERIOD, "zero.txt")}
+    for name, period in (("slow", SLOW_PERIOD), ("fast", FAST_PERIOD)):
+        decks[name] = stage_deck(corner, setting, f"model comparison: input steps, period {period * 1e6:g} us",
+                                 levels, period, f"{name}.txt")
+    logs = simulate(corner, decks)
+
     # gain against output level
-    log = simulate(corner, "headroom", headroom_deck(corner))
-    levels, gains = fit.read_values(log, "vod_op"), fit.read_values(log, "gain_db")
-    coefficients, gain_misfit = fit.fit_inverse_gain(levels, gains)
+    log = logs["headroom"]
+    vods, gains = fit.read_values(log, "vod_op"), fit.read_values(log, "gain_db")
+    coefficients, gain_misfit = fit.fit_inverse_gain(vods, gains)
     report |= {f"a_coef{k}": coefficient for k, coefficient in enumerate(coefficients)}
     report["fit_gain_misfit_db"] = gain_misfit
     report["fit_cm_error_mv"] = float(max(abs(fit.read_values(log, "cm_op_mv"))))
 
     # feedback factor and noise from the capacitors
-    core = fit.subcircuit(netlist, "bg_core")
-    devices = fit.gate_devices(core)
-    if not devices:
-        raise fit.FitError("no transistor of bg_core has its gate on sump")
-    log = simulate(corner, "capacitors", capacitor_deck(corner, devices))
-    sampling = fit.read_values(log, "sampling_f")[0] * 1e-15
-    feedback_cap = fit.read_values(log, "feedback_f")[0] * 1e-15
+    log = logs["capacitors"]
+    units = {unit: fit.read_values(log, f"{unit}_f")[0] * 1e-15 for unit in fit.SAMPLER_UNITS}
+    sampling, feedback_cap = fit.split_units(units, setting.gain)
     gates = fit.read_values(log, "gates_f")[0] * 1e-15
     own, cross, pair, fixed = fit.summing_node_capacitors(core)
     _, _, _, sampler_fixed = fit.summing_node_capacitors(fit.subcircuit(netlist, "bg_sampler"))
@@ -221,46 +293,43 @@ def main():
                "noise_rms_uv": noise_rms * 1e6}
 
     # settling from full-scale steps
-    simulate(corner, "step", step_deck(corner, "step.txt"))
-    time, vod = fit.read_table(corner.folder / "step.txt", 2)
-    steps = [(time, vod, 2e-6, fit.value_at(time, vod, 22e-6 - READ_AHEAD)),
-             (time, vod, 24e-6, fit.value_at(time, vod, 44e-6 - READ_AHEAD))]
+    time_points, vod = fit.read_table(corner.folder / "step.txt", 2)
+    steps = [(time_points, vod, 2e-6, fit.value_at(time_points, vod, 22e-6 - READ_AHEAD)),
+             (time_points, vod, 24e-6, fit.value_at(time_points, vod, 44e-6 - READ_AHEAD))]
     start, slew, tau, step_misfit = fit.fit_step(steps, SETTLING_WINDOW)
     report |= {"t_start_ns": start * 1e9, "slew_v_per_us": slew * 1e-6, "tau_ns": tau * 1e9,
                "fit_step_misfit_mv": step_misfit * 1e3}
 
     # offset from the stage with zero input
-    simulate(corner, "zero", stage_deck(corner, "model fit: stage with zero input", [0.0] * 3, SLOW_PERIOD, "zero.txt"))
     vos = ends_of_phases(corner.folder / "zero.txt", 3, SLOW_PERIOD)[-1] / gain_ideal
     report["vos_signed_mv"] = vos * 1e3
 
-    values = {"GAIN_IDEAL": gain_ideal, "BETA": beta, "TAU": tau, "SLEW": slew, "T_START": start,
-              "VOS": vos, "NOISE_RMS": noise_rms}
+    values = dict(zip(setting.names, (gain_ideal, beta, tau, slew, start)))
+    values |= {"VOS": vos, "NOISE_RMS": noise_rms}
     values |= {f"A_COEF{k}": coefficient for k, coefficient in enumerate(coefficients)}
-    write_parameters(corner, values)
+    write_parameters(corner, setting, values)
 
     # transistors against the model over the input steps
     comparisons = {}
     for name, period in (("slow", SLOW_PERIOD), ("fast", FAST_PERIOD)):
-        simulate(corner, name, stage_deck(corner, f"model comparison: input steps, period {period * 1e6:g} us",
-                                          LEVELS, period, f"{name}.txt"))
-        transistors = ends_of_phases(corner.folder / f"{name}.txt", len(LEVELS), period)
-        model = run_model(corner, name, LEVELS, period, noise=False)
+        transistors = ends_of_phases(corner.folder / f"{name}.txt", len(levels), period)
+        model = run_model(corner, setting, name, levels, period, noise=False)
         comparisons[name] = (transistors, model)
-        np.savetxt(corner.folder / f"{name}_ends.txt", np.column_stack([LEVELS, transistors, model]),
+        np.savetxt(corner.folder / f"{name}_ends.txt", np.column_stack([levels, transistors, model]),
                    header="vid vod_transistors vod_model")
 
     transistors, model = comparisons["slow"]
     report["error_mv"] = fit.worst_difference(model, transistors) * 1e3
     report["error_fast_mv"] = fit.worst_difference(*comparisons["fast"]) * 1e3
-    gain_transistors = fit.gain_error_pct(transistors[0], transistors[1], LEVELS[0])
-    gain_model = fit.gain_error_pct(model[0], model[1], LEVELS[0])
+    gain_transistors = fit.gain_error_pct(transistors[0], transistors[1], levels[0], setting.gain)
+    gain_model = fit.gain_error_pct(model[0], model[1], levels[0], setting.gain)
     report |= {"gain_error_transistors_pct": gain_transistors, "gain_error_model_pct": gain_model,
                "gain_match_pct": abs(gain_model - gain_transistors), "vos_mv": abs(vos) * 1e3}
 
     # spectrum of the model for a full-scale sine, noise on
     phase = 2 * np.pi * SINE_PERIODS / SINE_CYCLES * np.arange(SINE_CYCLES)
-    sine = run_model(corner, "sine", SINE_AMPLITUDE * np.sin(phase), SLOW_PERIOD, noise=True)
+    sine = run_model(corner, setting, "sine", setting.scale * SINE_AMPLITUDE * np.sin(phase), SLOW_PERIOD,
+                     noise=True)
     report["sfdr_db"] = fit.sfdr_db(sine)
 
     for name, value in report.items():
@@ -269,7 +338,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except fit.FitError as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,31 +1,37 @@
 // ----------------------------------------------------------------------------
-// bg_stage.sv   real-number model of the gain-of-2 stage
+// bg_stage.sv   real-number model of the stage at gain 2 and 4
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
 module bg_stage #(
-    parameter real    GAIN_IDEAL = 2.0,
-    parameter real    BETA       = 0.46,
-    parameter real    A_COEF0    = 1.0e-4,
-    parameter real    A_COEF1    = 0.0,
-    parameter real    A_COEF2    = 0.0,
-    parameter real    A_COEF3    = 0.0,
-    parameter real    A_COEF4    = 0.0,
-    parameter real    A_COEF5    = 0.0,
-    parameter real    A_COEF6    = 0.0,
-    parameter real    A_COEF7    = 0.0,
-    parameter real    A_COEF8    = 0.0,
-    parameter real    TAU        = 80e-9,
-    parameter real    SLEW       = 2.0e6,
-    parameter real    T_START    = 35e-9,
-    parameter real    HOLD       = 5e-9,
-    parameter real    VOS        = 0.0,
-    parameter real    NOISE_RMS  = 0.0,
-    parameter integer SEED       = 1,
-    parameter real    STEP       = 1e-9
+    parameter real    GAIN_IDEAL  = 2.0,
+    parameter real    BETA        = 0.46,
+    parameter real    A_COEF0     = 1.0e-4,
+    parameter real    A_COEF1     = 0.0,
+    parameter real    A_COEF2     = 0.0,
+    parameter real    A_COEF3     = 0.0,
+    parameter real    A_COEF4     = 0.0,
+    parameter real    A_COEF5     = 0.0,
+    parameter real    A_COEF6     = 0.0,
+    parameter real    A_COEF7     = 0.0,
+    parameter real    A_COEF8     = 0.0,
+    parameter real    TAU         = 80e-9,
+    parameter real    SLEW        = 2.0e6,
+    parameter real    T_START     = 35e-9,
+    parameter real    HOLD        = 5e-9,
+    parameter real    GAIN4_IDEAL = 4.0,
+    parameter real    GAIN4_BETA  = 0.24,
+    parameter real    GAIN4_TAU   = 160e-9,
+    parameter real    GAIN4_SLEW  = 2.0e6,
+    parameter real    GAIN4_START = 35e-9,
+    parameter real    VOS         = 0.0,
+    parameter real    NOISE_RMS   = 0.0,
+    parameter integer SEED        = 1,
+    parameter real    STEP        = 1e-9
 ) (
     input  logic clk,
+    input  logic g4,
     input  real  vid,
     output real  vod
 );
@@ -34,10 +40,13 @@ module bg_stage #(
     // Constants
     // ------------------------------------------------------------------------
 
-    localparam real NS_PER_S = 1.0e9;
-    localparam real NAN      = 0.0 / 0.0;
-    localparam real DECAY    = 1.0 - $exp(-STEP / TAU);
-    localparam real SCALE    = SLEW * TAU;
+    localparam real NS_PER_S    = 1.0e9;
+    localparam real NAN         = 0.0 / 0.0;
+    localparam real DECAY       = 1.0 - $exp(-STEP / TAU);
+    localparam real SCALE       = SLEW * TAU;
+    localparam real DECAY4      = 1.0 - $exp(-STEP / GAIN4_TAU);
+    localparam real SCALE4      = GAIN4_SLEW * GAIN4_TAU;
+    localparam real FIRST_START = T_START < GAIN4_START ? T_START : GAIN4_START;
 
     // ------------------------------------------------------------------------
     // Gain
@@ -56,7 +65,9 @@ module bg_stage #(
              + A_COEF8 * v**8 / 9.0;
     endfunction
 
-    function automatic real closed_loop_gain(input real v);
+    function automatic real closed_loop_gain(input real v, input logic gain4);
+        if (gain4)
+            return GAIN4_IDEAL / (1.0 + inverse_gain(v) / GAIN4_BETA);
         return GAIN_IDEAL / (1.0 + inverse_gain(v) / BETA);
     endfunction
 
@@ -64,14 +75,17 @@ module bg_stage #(
     // error left, which is e/TAU for small errors and never faster than SLEW.
     // With the target held over one step, sinh(e/(SLEW TAU)) falls by
     // exp(-STEP/TAU), so each step is exact.
-    function automatic real move(input real error);
-        real scaled, left;
-        scaled = (error < 0.0 ? -error : error) / SCALE;
+    function automatic real move(input real error, input logic gain4);
+        real scaled, left, scale, tau, decay;
+        scale  = gain4 ? SCALE4 : SCALE;
+        tau    = gain4 ? GAIN4_TAU : TAU;
+        decay  = gain4 ? DECAY4 : DECAY;
+        scaled = (error < 0.0 ? -error : error) / scale;
         if (scaled > 30.0)
-            left = scaled - STEP / TAU;
+            left = scaled - STEP / tau;
         else
-            left = $asinh($sinh(scaled) * (1.0 - DECAY));
-        return (error < 0.0 ? -1.0 : 1.0) * (scaled - left) * SCALE;
+            left = $asinh($sinh(scaled) * (1.0 - decay));
+        return (error < 0.0 ? -1.0 : 1.0) * (scaled - left) * scale;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -117,7 +131,9 @@ module bg_stage #(
 
     // Amplify phase. Each move covers the step that ends at it. vod is written
     // nonblocking so that a reading at a step time sees the move before it,
-    // never a race.
+    // never a race. The setting g4 is read at every step, because the stage
+    // takes it from its latch throughout amplify. The earlier of the two
+    // starts is waited out first, then the rest of the start that g4 picks.
     always @(negedge clk) begin : amplify
         if (clk === 1'b0 && clock_known) begin
             if (vid != vid)
@@ -129,10 +145,16 @@ module bg_stage #(
             v            = 0.0;
             vod         <= v;
 
-            #(T_START * NS_PER_S);
+            #(FIRST_START * NS_PER_S);
+            if (g4 === 1'b1 && GAIN4_START > FIRST_START)
+                #((GAIN4_START - FIRST_START) * NS_PER_S);
+            else if (g4 !== 1'b1 && T_START > FIRST_START)
+                #((T_START - FIRST_START) * NS_PER_S);
             forever begin
                 #(STEP * NS_PER_S);
-                v   += move(closed_loop_gain(v) * sample - v);
+                if ($isunknown(g4))
+                    fail($sformatf("g4 went %b in amplify", g4));
+                v   += move(closed_loop_gain(v, g4) * sample - v, g4);
                 vod <= v;
             end
         end

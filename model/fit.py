@@ -211,6 +211,26 @@ def gate_devices(lines, node="sump"):
     return found
 
 
+# Units of one side of the sampler, and those in the feedback at each gain
+SAMPLER_UNITS  = ("xcs1_p", "xcs2_p", "xcf1_p", "xcf2_p")
+FEEDBACK_UNITS = {2: ("xcf1_p", "xcf2_p"), 4: ("xcf1_p",)}
+
+
+def split_units(units, gain):
+    """Sampling and feedback capacitance of one side at a gain, from the value of each unit.
+
+    At gain 4 the second feedback unit goes to vcm in amplify, so it joins
+    the sampling side.
+    """
+    if gain not in FEEDBACK_UNITS:
+        raise FitError(f"the sampler has no setting for a gain of {gain}")
+    missing = [name for name in SAMPLER_UNITS if name not in units]
+    if missing:
+        raise FitError(f"no capacitance of sampler unit {missing[0]}")
+    sampling = sum(units[name] for name in SAMPLER_UNITS if name not in FEEDBACK_UNITS[gain])
+    return sampling, sum(units[name] for name in FEEDBACK_UNITS[gain])
+
+
 def feedback(sampling, feedback_cap, to_output, to_other_output, to_other_summing_node, to_fixed):
     """G0 and beta of one side of the differential half circuit.
 
@@ -241,9 +261,9 @@ def worst_difference(first, second):
     return float(np.max(np.abs(first - second)))
 
 
-def gain_error_pct(vod_positive, vod_negative, vin):
-    """Gain error of a gain-of-2 stage from outputs at +vin and -vin."""
-    return 100 * ((vod_positive - vod_negative) / (2 * vin) / 2 - 1)
+def gain_error_pct(vod_positive, vod_negative, vin, gain=2):
+    """Gain error against the nominal gain from outputs at +vin and -vin."""
+    return 100 * ((vod_positive - vod_negative) / (2 * vin) / gain - 1)
 
 
 def sfdr_db(samples):

@@ -26,26 +26,42 @@ module run_bg_stage;
     real  vod;
     real  stimulus [$];
 
+    // The parameter file holds the fit of one gain, and g4 stays at that gain.
+`ifdef GAIN4
+    localparam logic SETTING = 1'b1;
+`else
+    localparam logic SETTING = 1'b0;
+`endif
+
     bg_stage #(
-        .GAIN_IDEAL (GAIN_IDEAL),
-        .BETA       (BETA),
-        .A_COEF0    (A_COEF0),
-        .A_COEF1    (A_COEF1),
-        .A_COEF2    (A_COEF2),
-        .A_COEF3    (A_COEF3),
-        .A_COEF4    (A_COEF4),
-        .A_COEF5    (A_COEF5),
-        .A_COEF6    (A_COEF6),
-        .A_COEF7    (A_COEF7),
-        .A_COEF8    (A_COEF8),
-        .TAU        (TAU),
-        .SLEW       (SLEW),
-        .T_START    (T_START),
-        .VOS        (VOS),
-        .NOISE_RMS  (NOISE_RMS * `NOISE_SCALE),
-        .SEED       (`SEED)
+`ifdef GAIN4
+        .GAIN4_IDEAL (GAIN4_IDEAL),
+        .GAIN4_BETA  (GAIN4_BETA),
+        .GAIN4_TAU   (GAIN4_TAU),
+        .GAIN4_SLEW  (GAIN4_SLEW),
+        .GAIN4_START (GAIN4_START),
+`else
+        .GAIN_IDEAL  (GAIN_IDEAL),
+        .BETA        (BETA),
+        .TAU         (TAU),
+        .SLEW        (SLEW),
+        .T_START     (T_START),
+`endif
+        .A_COEF0     (A_COEF0),
+        .A_COEF1     (A_COEF1),
+        .A_COEF2     (A_COEF2),
+        .A_COEF3     (A_COEF3),
+        .A_COEF4     (A_COEF4),
+        .A_COEF5     (A_COEF5),
+        .A_COEF6     (A_COEF6),
+        .A_COEF7     (A_COEF7),
+        .A_COEF8     (A_COEF8),
+        .VOS         (VOS),
+        .NOISE_RMS   (NOISE_RMS * `NOISE_SCALE),
+        .SEED        (`SEED)
     ) stage (
         .clk (clk),
+        .g4  (SETTING),
         .vid (vid),
         .vod (vod)
     );

@@ -25,7 +25,13 @@ module tb_bg_stage;
     localparam real NOISE_STEP = 5e-9;
     localparam int  NOISE_SEED = 11;
 
+    localparam real GAIN4_IDEAL = 4.0;
+    localparam real GAIN4_BETA  = 0.24;
+    localparam real GAIN4_TAU   = 150e-9;
+    localparam real GAIN4_START = 20e-9;
+
     localparam real GAIN       = GAIN_IDEAL / (1.0 + A_COEF0 / BETA);
+    localparam real GAIN4      = GAIN4_IDEAL / (1.0 + A_COEF0 / GAIN4_BETA);
     localparam real NAN        = 0.0 / 0.0;
     localparam real TOLERANCE  = 1e-6;
     localparam real PHI1       = 2000.0;
@@ -43,6 +49,8 @@ module tb_bg_stage;
     localparam int NOISE_CHECK   = 4;
     localparam int UNKNOWN_CHECK = 5;
     localparam int LIMIT_CHECK   = 6;
+    localparam int GAIN4_CHECK   = 7;
+    localparam int SWITCH_CHECK  = 8;
 
     logic clk    = 1'b1;
     real  vid    = 0.0;
@@ -55,6 +63,9 @@ module tb_bg_stage;
     wire  noise_clk   = active == NOISE_CHECK   ? clk : 1'b1;
     wire  unknown_clk = active == UNKNOWN_CHECK ? clk : 1'b1;
     wire  limit_clk   = active == LIMIT_CHECK   ? clk : 1'b1;
+    wire  gain4_clk   = active == GAIN4_CHECK   ? clk : 1'b1;
+    wire  switch_clk  = active == SWITCH_CHECK  ? clk : 1'b1;
+    logic switch_g4   = 1'b0;
 
     real  step_vod;
     real  settled_vod;
@@ -65,44 +76,57 @@ module tb_bg_stage;
     real  other_vod;
     real  unknown_vod;
     real  limit_vod;
+    real  gain4_vod;
+    real  switch_vod;
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP),       .SLEW(FAST_SLEW))
-        step_stage (.clk(step_clk), .vid(vid), .vod(step_vod));
+        step_stage (.clk(step_clk), .g4(1'b0), .vid(vid), .vod(step_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP),       .SLEW(FAST_SLEW), .A_COEF2(A_COEF2))
-        settled_stage (.clk(settled_clk), .vid(vid), .vod(settled_vod));
+        settled_stage (.clk(settled_clk), .g4(1'b0), .vid(vid), .vod(settled_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP),       .SLEW(SLOW_SLEW))
-        slew_stage (.clk(slew_clk), .vid(vid), .vod(slew_vod));
+        slew_stage (.clk(slew_clk), .g4(1'b0), .vid(vid), .vod(slew_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP),       .SLEW(MID_SLEW))
-        limit_stage (.clk(limit_clk), .vid(vid), .vod(limit_vod));
+        limit_stage (.clk(limit_clk), .g4(1'b0), .vid(vid), .vod(limit_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP),       .SLEW(FAST_SLEW), .VOS(VOS))
-        offset_stage (.clk(offset_clk), .vid(vid), .vod(offset_vod));
+        offset_stage (.clk(offset_clk), .g4(1'b0), .vid(vid), .vod(offset_vod));
 
     // The noise stages step at 5 ns, which keeps 2000 cycles quick and leaves
     // the settled value as it is.
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(NOISE_STEP), .NOISE_RMS(NOISE_RMS), .SEED(NOISE_SEED))
-        noise_stage (.clk(noise_clk), .vid(vid), .vod(noise_vod));
+        noise_stage (.clk(noise_clk), .g4(1'b0), .vid(vid), .vod(noise_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(NOISE_STEP), .NOISE_RMS(NOISE_RMS), .SEED(NOISE_SEED))
-        twin_stage (.clk(noise_clk), .vid(vid), .vod(twin_vod));
+        twin_stage (.clk(noise_clk), .g4(1'b0), .vid(vid), .vod(twin_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(NOISE_STEP), .NOISE_RMS(NOISE_RMS), .SEED(NOISE_SEED + 1))
-        other_stage (.clk(noise_clk), .vid(vid), .vod(other_vod));
+        other_stage (.clk(noise_clk), .g4(1'b0), .vid(vid), .vod(other_vod));
 
     bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
                .STEP(STEP))
-        unknown_stage (.clk(unknown_clk), .vid(vid), .vod(unknown_vod));
+        unknown_stage (.clk(unknown_clk), .g4(1'b0), .vid(vid), .vod(unknown_vod));
+
+    // Gain 4 starts ahead of gain 2 here and settles slower.
+    bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
+               .STEP(STEP),       .SLEW(FAST_SLEW), .GAIN4_IDEAL(GAIN4_IDEAL), .GAIN4_BETA(GAIN4_BETA),
+               .GAIN4_TAU(GAIN4_TAU), .GAIN4_SLEW(FAST_SLEW), .GAIN4_START(GAIN4_START))
+        gain4_stage (.clk(gain4_clk), .g4(1'b1), .vid(vid), .vod(gain4_vod));
+
+    bg_stage #(.GAIN_IDEAL(GAIN_IDEAL), .BETA(BETA), .A_COEF0(A_COEF0), .TAU(TAU), .T_START(T_START),
+               .STEP(STEP),       .SLEW(FAST_SLEW), .GAIN4_IDEAL(GAIN4_IDEAL), .GAIN4_BETA(GAIN4_BETA),
+               .GAIN4_TAU(GAIN4_TAU), .GAIN4_SLEW(FAST_SLEW), .GAIN4_START(GAIN4_START))
+        switch_stage (.clk(switch_clk), .g4(switch_g4), .vid(vid), .vod(switch_vod));
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -316,12 +340,52 @@ module tb_bg_stage;
                $sformatf("vod %.9e, expected %.9e", unknown_vod, GAIN * 0.3));
     endtask
 
+    // The step at gain 4 starts at GAIN4_START and rises with GAIN4_TAU.
+    task automatic check_gain4();
+        real   vin    [0:1] = '{0.2, -0.25};
+        real   length [0:1] = '{300.5, 1995.5};
+        real   t2;
+        real   expected;
+        bit    pass    = 1'b1;
+        string numbers = "";
+
+        active = GAIN4_CHECK;
+        for (int i = 0; i < 2; i++) begin
+            cycle(vin[i], length[i]);
+            t2       = GAIN4_START + $floor((length[i] * 1e-9 - GAIN4_START) / STEP) * STEP;
+            expected = GAIN4 * vin[i] * (1.0 - $exp(-(t2 - GAIN4_START) / GAIN4_TAU));
+            judge(close(gain4_vod, expected, TOLERANCE), vin[i], gain4_vod, expected, pass, numbers);
+        end
+        report("gain4", pass, numbers);
+    endtask
+
+    // g4 raised late in amplify moves the target from gain 2 to gain 4
+    task automatic check_gain_change();
+        localparam real VIN = 0.2;
+        real at_gain2;
+        real at_gain4;
+
+        active    = SWITCH_CHECK;
+        switch_g4 = 1'b0;
+        cycle(VIN, 1500.5);
+        at_gain2  = switch_vod;
+        switch_g4 = 1'b1;
+        #(3000.0) at_gain4 = switch_vod;
+        switch_g4 = 1'b0;
+
+        report("gain_change", close(at_gain2, GAIN * VIN, TOLERANCE) && close(at_gain4, GAIN4 * VIN, TOLERANCE),
+               $sformatf("vod %.9e at gain 2, expected %.9e; %.9e at gain 4, expected %.9e",
+                         at_gain2, GAIN * VIN, at_gain4, GAIN4 * VIN));
+    endtask
+
     initial begin
         check_step();
         check_settled_gain();
         check_slew();
         check_limit();
         check_offset();
+        check_gain4();
+        check_gain_change();
         check_noise();
         check_unknown();
 

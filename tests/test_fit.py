@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
+import stat
 from pathlib import Path
 
 import numpy as np
@@ -401,6 +403,55 @@ def test_sampled_noise_scales_with_temperature():
 
 
 # ----------------------------------------------------------------------------
+# Sampler units at each gain
+# ----------------------------------------------------------------------------
+
+# unequal units, so that each sum shows which units it took
+UNITS = {"xcs1_p": 1.00e-12, "xcs2_p": 1.01e-12, "xcf1_p": 1.02e-12, "xcf2_p": 1.03e-12}
+
+
+@pytest.mark.parametrize("gain, sampling, feedback_cap", [
+    (2, 2.01e-12, 2.05e-12),
+    (4, 3.04e-12, 1.02e-12),
+])
+def test_split_units(gain, sampling, feedback_cap):
+    found_sampling, found_feedback = fit.split_units(UNITS, gain)
+    assert found_sampling == pytest.approx(sampling,     rel=1e-12)
+    assert found_feedback == pytest.approx(feedback_cap, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain, beta", [(2, 0.5), (4, 0.25)])
+def test_equal_units_give_nominal_gain(gain, beta):
+    units = dict.fromkeys(fit.SAMPLER_UNITS, 1e-12)
+    gain_ideal, found = fit.feedback(*fit.split_units(units, gain), 0, 0, 0, 0)
+    assert (gain_ideal, found) == (pytest.approx(gain), pytest.approx(beta))
+
+
+def test_feedback_gain4_with_parasitics(core):
+    # G0 = 400 / 101.5 and beta = 101.5 / (300 + 101.5 + 18 + 2 * 0.5 + 2 * 0.3) fF
+    gain_ideal, beta = fit.feedback(3 * FEEDBACK, FEEDBACK, *fit.summing_node_capacitors(core))
+    assert gain_ideal == pytest.approx(400 / 101.5,   rel=1e-12)
+    assert beta       == pytest.approx(101.5 / 421.1, rel=1e-12)
+
+
+def test_sampled_noise_gain4_by_hand():
+    # 2 k 300.15 K 421.1 fF / (100 fF)^2 = 3.4901e-7 V^2, 590.77 uV at the
+    # output, 147.69 uV at the input for a gain of 4
+    assert fit.sampled_noise_rms(3 * FEEDBACK, FEEDBACK, 421.1e-15, 300.15) == pytest.approx(147.69e-6, rel=1e-4)
+
+
+def test_split_units_missing_unit():
+    units = {name: value for name, value in UNITS.items() if name != "xcf2_p"}
+    with pytest.raises(fit.FitError, match="sampler unit xcf2_p"):
+        fit.split_units(units, 2)
+
+
+def test_split_units_unknown_gain():
+    with pytest.raises(fit.FitError, match="gain of 8"):
+        fit.split_units(UNITS, 8)
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -429,6 +480,15 @@ def test_worst_difference_unequal_or_empty(first, second):
 ])
 def test_gain_error_pct(positive, negative, error):
     assert fit.gain_error_pct(positive, negative, 0.5) == pytest.approx(error, abs=1e-12)
+
+
+@pytest.mark.parametrize("positive, negative, error", [
+    (0.99,  -0.99,  -1.0),
+    (1.01,  -0.99,   0.0),
+    (1.002, -1.002,  0.2),
+])
+def test_gain_error_pct_gain4(positive, negative, error):
+    assert fit.gain_error_pct(positive, negative, 0.25, 4) == pytest.approx(error, abs=1e-12)
 
 
 @pytest.mark.parametrize("harmonic", range(2, 11))
@@ -498,3 +558,99 @@ def test_ends_of_phases_read_before_clock_edge():
 def test_ends_of_phases_past_the_waveform():
     with pytest.raises(fit.FitError, match="no waveform at"):
         bench.ends_of_phases(CASES / "table_ramp.txt", 4, 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bench decks at each gain
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner(tmp_path):
+    return bench.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                         "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_TEMP": "27",
+                         "SIGNOFF_CORNER": "tt"})
+
+
+def included(text):
+    return [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
+
+
+@pytest.mark.parametrize("gain", [2, 4])
+def test_stage_deck_holds_the_pin_after_the_start(corner, gain):
+    text = bench.stage_deck(corner, bench.SETTINGS[gain], "title", [0.0] * 3, bench.SLOW_PERIOD, "zero.txt")
+    assert included(text)[2:] == ["stage.inc", "short_start.inc", f"gain{gain}.inc"]
+
+
+@pytest.mark.parametrize("gain, steps", [(2, "steps.inc"), (4, "steps4.inc")])
+def test_step_deck_of_each_gain(corner, gain, steps):
+    assert included(bench.step_deck(corner, bench.SETTINGS[gain], "step.txt"))[2:] == [steps]
+
+
+def test_capacitor_deck_sets_gain4_before_op(corner):
+    devices = [("xmin1a", "sky130_fd_pr__nfet_01v8")]
+    plain = bench.capacitor_deck(corner, devices, 2).splitlines()
+    lines = bench.capacitor_deck(corner, devices, 4).splitlines()
+    assert not any("alterparam" in line for line in plain)
+    start = lines.index(".control")
+    assert lines[start + 1:start + 4] == ["alterparam gain4 = 1", "reset", "op"]
+    for unit in fit.SAMPLER_UNITS:
+        assert f"let {unit}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]" in lines
+
+
+def test_gain4_levels_within_quarter_volt():
+    levels = [bench.SETTINGS[4].scale * level for level in bench.LEVELS]
+    assert levels[:2] == [0.25, -0.25]
+    assert max(abs(level) for level in levels) == 0.25
+
+
+@pytest.mark.parametrize("gain, present, absent", [
+    (2, "GAIN_IDEAL",  "GAIN4_IDEAL"),
+    (4, "GAIN4_START", "T_START"),
+])
+def test_parameters_hold_one_setting(corner, gain, present, absent):
+    setting = bench.SETTINGS[gain]
+    values = dict.fromkeys(list(setting.names) + bench.SHARED_PARAMETERS, 1.0)
+    bench.write_parameters(corner, setting, values)
+    names = re.findall(r"localparam real (\w+)", (corner.folder / "bg_params.svh").read_text())
+    assert present in names and absent not in names
+    assert len(names) == len(values)
+
+
+# ----------------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------------
+
+# A stand-in simulator that acts on the deck's name. exec leaves one process
+# to stop, so none is left behind.
+FAKE_NGSPICE = """#!/bin/sh
+echo $$ > "$2.pid"
+case "$2" in
+  *bad.sp)  echo "Error: unknown subckt: bg_nokit" >&2 ;;
+  *hang.sp) exec sleep 60 ;;
+  *)        echo "value = 1.5" ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_simulate_returns_every_log(corner, fake_ngspice):
+    logs = bench.simulate(corner, {"first": "* one", "second": "* two"})
+    assert sorted(logs) == ["first", "second"]
+    assert all(fit.read_values(log, "value") == pytest.approx([1.5]) for log in logs.values())
+
+
+def test_simulate_first_failure_stops_the_rest(corner, fake_ngspice):
+    with pytest.raises(fit.FitError, match="ngspice failed on bad.sp: Error: unknown subckt"):
+        bench.simulate(corner, {"hang": "* long", "bad": "* broken"})
+    pid = int((corner.folder / "hang.sp.pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        os.kill(pid, 0)

@@ -36,7 +36,12 @@ TYPICAL      = "tt"
 EDGES        = (2e-6, 24e-6)
 AMPLIFY      = 20e-6
 SHOWN        = 1.5e-6
+WINDOW       = 2.0e-6
 SLOW_CORNER  = "ss_hot"
+
+# step bench of each gain: folder, start, slew and tau names, settling row, input step in V
+STEP_BENCHES = {2: ("model",       "T_START",     "SLEW",       "TAU",       "settling",       0.5),
+                4: ("model_gain4", "GAIN4_START", "GAIN4_SLEW", "GAIN4_TAU", "gain4_settling", 0.25)}
 
 # output full scale, ±1 V differential
 FULL_SCALE   = 1.0
@@ -49,10 +54,31 @@ NOISE_GROUPS = {"input":     "input pair",
                 "rest":      "rest"}
 
 # sources by bench
-SOURCES      = {"model": "model", "switch": "schematic"}
+SOURCES      = {"model":       "model",
+                "model_gain4": "model",
+                "switch":      "schematic",
+                "logic_flow":  "flow",
+                "logic_bench": "logic bench"}
 SOURCE_OTHER = "extracted core"
 
+# gain-4 row beside each gain-2 row
+COUNTERPARTS = {"function":             "gain4_function",
+                "settling":             "gain4_settling",
+                "gain_error":           "gain4_gain_error",
+                "phase_margin":         "gain4_phase_margin",
+                "noise":                "gain4_noise",
+                "gain_error_mismatch":  "gain4_gain_error_mismatch",
+                "model_agreement":      "model_gain4_agreement",
+                "model_gain_match":     "model_gain4_gain_match",
+                "model_agreement_fast": "model_gain4_agreement_fast"}
+GAIN4_ALONE  = ["gain_switch"]
+
+# setting of the benches that do not hold gain 2, none for the gate alone
+BENCH_SETTINGS  = {"clocks": "at gain 2 and 4", "switch": ""}
+DEFAULT_SETTING = "at gain 2"
+
 FIGURE_SIZE  = (5.0, 3.2)
+FOOTER_SIZE  = 0.144
 DPI          = 100
 STYLE        = {"font.size": 7, "axes.titlesize": 7.5, "axes.labelsize": 7, "legend.fontsize": 6,
                 "xtick.labelsize": 6.5, "ytick.labelsize": 6.5, "lines.linewidth": 1.0,
@@ -87,8 +113,9 @@ class Row:
 
 @dataclass
 class Config:
-    rows:    list
-    corners: list
+    rows:       list
+    corners:    list
+    no_corners: set = field(default_factory=set)
 
 
 def read_toml(path):
@@ -113,8 +140,10 @@ def load_config(path, specification=False):
         included = load_config(ROOT / include, specification=True)
         config.rows += included.rows
         config.corners += included.corners
+        config.no_corners |= included.no_corners
 
     config.corners += data.get("corner", [])
+    config.no_corners |= {bench.get("name") for bench in data.get("bench", []) if "no_corners" in bench}
     for spec in data.get("spec", []):
         name, figure = spec.get("name"), spec.get("figure", "")
         if not name or "." not in figure:
@@ -140,6 +169,17 @@ def row_named(rows, name):
         if row.name == name:
             return row
     raise DatasheetError(f"no row {name} in the sign-off configurations")
+
+
+def check_counterparts(rows):
+    """Every row of the gain pairs must exist, and share its unit with its counterpart."""
+    for gain2, gain4 in COUNTERPARTS.items():
+        first, second = row_named(rows, gain2), row_named(rows, gain4)
+        if first.unit != second.unit:
+            raise DatasheetError(f"rows {gain2} and {gain4} share a line of the table but not a unit, "
+                                 f"{first.unit} against {second.unit}")
+    for name in GAIN4_ALONE:
+        row_named(rows, name)
 
 
 # ----------------------------------------------------------------------------
@@ -208,8 +248,11 @@ def check_figures(path, figures, rows):
 # Electrical table
 # ----------------------------------------------------------------------------
 
-HEADINGS = ["Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Note"]
-WIDTHS   = [16, 34, 8, 7, 7, 7, 6, 9, 12]
+HEADINGS       = ["Row", "Parameter", "Limit", "Min (G=2)", "Typ (G=2)", "Max (G=2)",
+                  "Min (G=4)", "Typ (G=4)", "Max (G=4)", "Unit", "Source", "Note"]
+WIDTHS         = [18, 30, 8, 6, 6, 6, 6, 6, 6, 6, 9, 14]
+LATCH_HEADINGS = ["Row", "Parameter", "Limit", "Value", "Unit", "Source", "Note"]
+LATCH_WIDTHS   = [18, 42, 8, 8, 7, 10, 14]
 
 
 def number_text(value):
@@ -276,8 +319,8 @@ def condition_notes(row):
     return notes
 
 
-def table_cells(row, figures):
-    """The cells of one row of the table, blank where the run has no figure."""
+def figure_cells(row, figures):
+    """Min, Typ and Max of one row, blank where the run has no figure."""
     found = figures.get(row.name, [])
     sigma = [figure.value for figure in found if is_sigma(figure.where)]
     spread = [figure.value for figure in found if not is_sigma(figure.where)]
@@ -291,19 +334,99 @@ def table_cells(row, figures):
         typ = number_text(typical[0])
     else:
         typ = ""
+    return [low, typ, high]
 
+
+def row_notes(row, figures, setting="", conditions=True):
+    found = figures.get(row.name, [])
     notes = []
     met = all(within(row, figure.value) for figure in found)
     if row.stretch:
         notes.append("stretch" if met or not found else "stretch, not met")
     elif not met:
         notes.append("not met")
-    notes += condition_notes(row)
+    notes += condition_notes(row) if conditions else []
+    if setting:
+        notes.append(setting)
     if not found:
         notes.append("not in this run")
+    return notes
 
-    return [f"``{row.name}``", rst_text(short_about(row.about)), limit_text(row), low, typ, high,
-            rst_text(row.unit), SOURCES.get(row.bench, SOURCE_OTHER), rst_text("; ".join(notes))]
+
+def source_text(row):
+    return SOURCES.get(row.bench, SOURCE_OTHER)
+
+
+def both_gains(gain2_text, gain4_text):
+    """One text where the two rows agree, else each with its gain."""
+    if gain2_text is None:
+        return gain4_text
+    if gain4_text is None or gain4_text == gain2_text:
+        return gain2_text
+    return f"{gain2_text} (G=2), {gain4_text} (G=4)"
+
+
+def line_cells(gain2, gain4, figures):
+    """One line of the table, a gain-2 row and its gain-4 counterpart, either of them None."""
+    present = [row for row in (gain2, gain4) if row is not None]
+    blank = ["", "", ""]
+    cells = [", ".join(f"``{row.name}``" for row in present), rst_text(short_about(present[0].about))]
+    cells.append(both_gains(gain2 and limit_text(gain2), gain4 and limit_text(gain4)))
+    cells += figure_cells(gain2, figures) if gain2 else blank
+    cells += figure_cells(gain4, figures) if gain4 else blank
+    cells.append(rst_text(both_gains(gain2 and gain2.unit, gain4 and gain4.unit)))
+    cells.append(both_gains(gain2 and source_text(gain2), gain4 and source_text(gain4)))
+
+    if gain4 is None:
+        notes = row_notes(gain2, figures, BENCH_SETTINGS.get(gain2.bench, DEFAULT_SETTING))
+    elif gain2 is None:
+        notes = row_notes(gain4, figures)
+    else:
+        first, second = row_notes(gain2, figures), row_notes(gain4, figures)
+        notes = [note for note in first if note in second]
+        notes += [f"{note} (G=2)" for note in first if note not in second]
+        notes += [f"{note} (G=4)" for note in second if note not in first]
+    return cells + [rst_text("; ".join(notes))]
+
+
+def worst_value(row, values):
+    """The figure with the least margin to the limit, or the furthest outside it."""
+    def margin(value):
+        return min(value - row.minimum if row.minimum is not None else math.inf,
+                   row.maximum - value if row.maximum is not None else math.inf)
+    return min(values, key=margin)
+
+
+def latch_cells(row, figures):
+    values = [figure.value for figure in figures.get(row.name, [])]
+    return [f"``{row.name}``", rst_text(short_about(row.about)), limit_text(row),
+            number_text(worst_value(row, values)) if values else "", rst_text(row.unit), source_text(row),
+            rst_text("; ".join(row_notes(row, figures, conditions=False)))]
+
+
+def table_lines(rows, no_corners=()):
+    """Pairs of gain-2 and gain-4 rows in the order of the rows, and the rows of the setting latch.
+
+    A gain-4 row whose counterpart is not among the rows gets a line of its
+    own, in the gain-4 columns.
+    """
+    by_name = {row.name: row for row in rows}
+    beside = {gain4: gain2 for gain2, gain4 in COUNTERPARTS.items() if gain2 in by_name}
+    gain4_rows = set(COUNTERPARTS.values()) | set(GAIN4_ALONE)
+    lines, latch = [], []
+    for row in rows:
+        if row.bench in no_corners:
+            latch.append(row)
+        elif row.name in beside:
+            continue
+        elif row.name in gain4_rows:
+            lines.append((None, row))
+        elif "gain4" in row.name:
+            raise DatasheetError(f"row {row.name} seems to be of the gain-4 setting, but has no place in the "
+                                 "table, neither beside a gain-2 row nor on a line of its own")
+        else:
+            lines.append((row, by_name.get(COUNTERPARTS.get(row.name))))
+    return lines, latch
 
 
 def rst_text(text):
@@ -315,19 +438,39 @@ def rst_text(text):
     return re.sub(r"(\w)_(?=\W|$)", r"\1\\_", text)
 
 
-def table_block(rows, figures, label):
-    lines = [f"Every figure below comes from {rst_text(label)}. Min and Max span every corner and mismatch "
-             f"sample, and Typ is the figure at {TYPICAL} where the run has exactly one, or the sigma of a "
-             "statistical row.",
-             "",
-             ".. list-table::",
-             "   :header-rows: 1",
-             "   :widths: " + " ".join(str(width) for width in WIDTHS),
-             ""]
-    for cells in [HEADINGS] + [table_cells(row, figures) for row in rows]:
+def list_table(headings, widths, lines):
+    text = [".. list-table::",
+            "   :header-rows: 1",
+            "   :widths: " + " ".join(str(width) for width in widths),
+            ""]
+    for cells in [headings] + lines:
         for index, cell in enumerate(cells):
-            lines.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
-    return "\n".join(lines)
+            text.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
+    return text
+
+
+def table_block(rows, figures, label, no_corners=()):
+    lines, latch = table_lines(rows, no_corners)
+    shown = {row.name for line in lines for row in line if row is not None} | {row.name for row in latch}
+    for name in figures:
+        if name not in shown:
+            raise DatasheetError(f"row {name} of the run has no line in the table")
+
+    block = [f"Every figure below comes from {rst_text(label)}. Min and Max span every corner and mismatch "
+             f"sample, and Typ is the figure at {TYPICAL} where the run has exactly one, or the sigma of a "
+             "statistical row. A row of the gain-4 setting stands in the G=4 columns beside its gain-2 "
+             "counterpart. A row that holds for both settings has its figures in the G=2 columns, and its note "
+             "gives the setting that its bench holds.",
+             ""]
+    block += list_table(HEADINGS, WIDTHS, [line_cells(*line, figures) for line in lines])
+    if latch:
+        block += ["",
+                  "The rows of the setting latch have no corner. They come from the flow's own slow and fast "
+                  "timing of the routed latch and from the latch's bench around the stage model, and Value is "
+                  "the worst figure of the run against the limit.",
+                  ""]
+        block += list_table(LATCH_HEADINGS, LATCH_WIDTHS, [latch_cells(row, figures) for row in latch])
+    return "\n".join(block)
 
 
 def replace_table(text, block, path):
@@ -359,6 +502,31 @@ def read_step(path):
     if time[0] > EDGES[0] or time[-1] < EDGES[-1] + AMPLIFY - bench.READ_AHEAD:
         raise DatasheetError(f"{path}: does not span both amplify phases")
     return time, vod
+
+
+@dataclass
+class Step:
+    time:    np.ndarray
+    vod:     np.ndarray
+    targets: list
+    start:   float
+    slew:    float
+    tau:     float
+
+
+def read_settling(run, corner):
+    """Full-scale steps and fitted start, slew and tau of each gain at one corner."""
+    steps = {}
+    for gain, (folder, *names, _, _) in STEP_BENCHES.items():
+        path = Path(run) / "spec" / folder / corner
+        time, vod = read_step(path / "step.txt")
+        targets = [fit.value_at(time, vod, edge + AMPLIFY - bench.READ_AHEAD) for edge in EDGES]
+        if any(abs(target) < FULL_SCALE / 2 for target in targets):
+            raise DatasheetError(f"{path / 'step.txt'}: the steps settle at "
+                                 f"{', '.join(f'{target:+.3f}' for target in targets)} V, not near ±{FULL_SCALE:g} V")
+        start, slew, tau = read_parameters(path / "bg_params.svh", names).values()
+        steps[gain] = Step(time, vod, targets, start, slew, tau)
+    return steps
 
 
 def read_parameters(path, names):
@@ -442,9 +610,9 @@ def limit_line(axes, value, text, where=0.5, below=False, align="center"):
                   xytext=(0, -3 if below else 3), ha=align, va="top" if below else "bottom", fontsize=5.5)
 
 
-def new_figure(**options):
-    figure = plt.figure(figsize=FIGURE_SIZE, dpi=DPI, layout="constrained")
-    figure.get_layout_engine().set(rect=(0, 0.045, 1, 0.955))
+def new_figure(height=FIGURE_SIZE[1], **options):
+    figure = plt.figure(figsize=(FIGURE_SIZE[0], height), dpi=DPI, layout="constrained")
+    figure.get_layout_engine().set(rect=(0, FOOTER_SIZE / height, 1, 1 - FOOTER_SIZE / height))
     return figure, figure.subplots(**options)
 
 
@@ -455,35 +623,41 @@ def save(figure, path, source, label):
     plt.close(figure)
 
 
-def plot_settling(path, time, vod, parameters, corner, settling, source, label):
-    figure, (wave, error) = new_figure(ncols=2, width_ratios=[3, 2])
-    for edge, color in zip(EDGES, COLORS):
-        target = fit.value_at(time, vod, edge + AMPLIFY - bench.READ_AHEAD)
-        inside = (time >= edge) & (time <= edge + SHOWN)
-        elapsed = time[inside] - edge
-        model = fit.step_response(elapsed, parameters["T_START"], parameters["SLEW"], parameters["TAU"], target)
+def plot_settling(path, steps, corner, limits, source, label):
+    figure, panels = new_figure(height=1.8 * FIGURE_SIZE[1], nrows=len(steps), ncols=2, width_ratios=[3, 2])
+    for (wave, error), (gain, step) in zip(panels, steps.items()):
+        for edge, target, color in zip(EDGES, step.targets, COLORS):
+            inside = (step.time >= edge) & (step.time <= edge + WINDOW)
+            elapsed = step.time[inside] - edge
+            model = fit.step_response(elapsed, step.start, step.slew, step.tau, target)
 
-        model_label = "model" if edge == EDGES[0] else None
-        wave.plot(elapsed * 1e6, vod[inside], color=color, linewidth=1.6, label=f"transistors, to {target:+.3f} V")
-        wave.plot(elapsed * 1e6, model, color="black", linestyle="--", linewidth=0.8, label=model_label)
-        error.semilogy(elapsed * 1e6, 100 * np.abs(vod[inside] - target) / abs(target), color=color,
-                       linewidth=1.6)
-        error.semilogy(elapsed * 1e6, 100 * np.abs(model - target) / abs(target), color="black", linestyle="--",
-                       linewidth=0.8)
+            model_label = "model" if edge == EDGES[0] else None
+            wave.plot(elapsed * 1e6, step.vod[inside], color=color, linewidth=1.6,
+                      label=f"transistors, to {target:+.3f} V")
+            wave.plot(elapsed * 1e6, model, color="black", linestyle="--", linewidth=0.8, label=model_label)
+            error.semilogy(elapsed * 1e6, 100 * np.abs(step.vod[inside] - target) / abs(target), color=color,
+                           linewidth=1.6)
+            error.semilogy(elapsed * 1e6, 100 * np.abs(model - target) / abs(target), color="black",
+                           linestyle="--", linewidth=0.8)
 
-    limit_line(error, settling.maximum, f"{settling.name} ≤ {settling.maximum:g} %\nat {SHOWN * 1e6:g} µs",
-               where=0.03, below=True, align="left")
-    error.set_ylim(1e-5, 200)
-    error.set_xlim(0, SHOWN * 1e6)
-    error.set_xlabel("Time (µs)")
-    error.set_ylabel("Error against final value (%)")
-    error.set_title("Settling error")
+        limit = limits[gain]
+        for axes in (wave, error):
+            axes.axvline(SHOWN * 1e6, color="black", linestyle=":", linewidth=0.8)
+            axes.set_xlim(0, WINDOW * 1e6)
+        error.axhline(limit.maximum, color="black", linestyle=":", linewidth=0.8)
+        error.text(0.96, 0.95, f"{limit.name} ≤ {limit.maximum:g} %\nat {SHOWN * 1e6:g} µs", ha="right", va="top",
+                   transform=error.transAxes, fontsize=5.5, bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
+        error.set_ylim(1e-5, 200)
+        error.set_ylabel("Error against final value (%)")
+        error.set_title(f"Settling error at gain {gain}")
 
-    wave.set_xlim(0, SHOWN * 1e6)
-    wave.set_xlabel("Time from the falling clock edge (µs)")
-    wave.set_ylabel("Differential output Vod (V)")
-    wave.set_title(f"Full-scale steps at {corner_text(corner)}")
-    wave.legend(loc="center right")
+        wave.set_ylabel("Differential output Vod (V)")
+        wave.set_title(f"Gain {gain}, steps of ±{STEP_BENCHES[gain][-1]:g} V in")
+        wave.legend(loc="center right")
+
+    panels[-1][0].set_xlabel("Time from the falling clock edge (µs)")
+    panels[-1][1].set_xlabel("Time (µs)")
+    figure.suptitle(f"Full-scale steps at {corner_text(corner)}", fontsize=7.5)
     save(figure, path, source, label)
 
 
@@ -586,6 +760,7 @@ def main(argv=None):
     # rows and figures
     stage, core = load_config(STAGE_CONFIG), load_config(CORE_CONFIG)
     rows = ordered_rows([stage, core])
+    check_counterparts(rows)
     figures = {}
     for path, config in [(options.run / "spec/values.csv", stage), (options.core / "spec/values.csv", core)]:
         found = read_figures(path)
@@ -593,7 +768,8 @@ def main(argv=None):
         figures |= found
 
     document = options.out / DOCUMENT
-    text = replace_table(read_text(document), table_block(rows, figures, options.label), document)
+    block = table_block(rows, figures, options.label, stage.no_corners | core.no_corners)
+    text = replace_table(read_text(document), block, document)
 
     # bench files
     corners = stage.corners
@@ -602,8 +778,7 @@ def main(argv=None):
         if name not in by_name:
             raise DatasheetError(f"{STAGE_CONFIG}: no corner {name}")
     model = options.run / "spec/model"
-    time, vod = read_step(model / SLOW_CORNER / "step.txt")
-    parameters = read_parameters(model / SLOW_CORNER / "bg_params.svh", ["T_START", "SLEW", "TAU"])
+    steps = read_settling(options.run, SLOW_CORNER)
     headroom = {name: read_headroom(model / name / "headroom.log") for name in by_name}
     ends = {name: {clock: read_columns(model / name / f"{clock}_ends.txt", 3) for clock in ("slow", "fast")}
             for name in by_name}
@@ -616,11 +791,12 @@ def main(argv=None):
     noise_corner, temperature, groups = read_noise_groups(options.noise)
 
     # curves
-    settling, gain_end, sfdr = (row_named(rows, name) for name in ("settling", "gain_end", "sfdr"))
+    settling = {gain: row_named(rows, STEP_BENCHES[gain][4]) for gain in STEP_BENCHES}
+    gain_end, sfdr = (row_named(rows, name) for name in ("gain_end", "sfdr"))
     agreement = [row_named(rows, name) for name in ("model_agreement", "model_agreement_fast")]
     run, label, out = str(options.run), options.label, options.out
     with plt.rc_context(STYLE):
-        plot_settling(out / "settling.png", time, vod, parameters, by_name[SLOW_CORNER], settling, run, label)
+        plot_settling(out / "settling.png", steps, by_name[SLOW_CORNER], settling, run, label)
         plot_ota_gain(out / "ota_gain.png", headroom, corners, gain_end, run, label)
         plot_noise_groups(out / "noise_groups.png", noise_corner, temperature, groups, str(options.noise), "make noise-groups on the schematic")
         plot_model_agreement(out / "model_agreement.png", ends, corners, agreement, run, label)

@@ -18,7 +18,7 @@ fi
 python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # The kit and its tools come with the machine. A missing one fails here.
-for tool in ngspice magic netgen klayout iverilog vvp signoff; do
+for tool in ngspice magic netgen klayout openroad yosys iverilog vvp signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on the PATH" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst   balance-gain switched-capacitor gain-of-2 stage
+.. datasheet.rst   balance-gain switched-capacitor stage, gains 2 and 4
 .. ----------------------------------------------------------------------------
 
 =====================================
@@ -12,35 +12,47 @@ balance-gain datasheet
 balance-gain is a fully differential switched-capacitor amplifier with a
 gain of 2 on SKY130 (sky130A). It samples a ±0.5 V differential input in
 phase φ1 and drives ±1 V differential into the sampling array of a 10-bit
-SAR ADC in phase φ2, at 250 kS/s from one supply of 1.7 to 1.9 V. The stage
+SAR ADC in phase φ2, at 250 kS/s from one supply of 1.7 to 1.9 V. The pin
+gain4 selects a gain of 4 instead, for a ±0.25 V input and the same output
+range. The stage
 is a flip-around amplifier with bottom-plate sampling onto MIM capacitors,
 built around a folded-cascode OTA with wide-swing cascode mirrors. Its
 common mode is held by switched-capacitor feedback, which draws no static
 current. A transistor-level clock generator derives the non-overlapping
-phases and the early phase of bottom-plate sampling from one bench clock.
+phases and the early phase of bottom-plate sampling from one bench clock,
+and a latch of the kit's standard cells holds the gain setting.
 
 2. Block diagram
 ================
 
-The stage contains five blocks. bg_ota, bg_bias and bg_cmfb form bg_core,
-the drawn core.
+The stage contains six blocks. bg_ota, bg_bias and bg_cmfb form bg_core,
+the drawn core, and bg_gain_sync is the setting latch, placed and routed by
+the kit's OpenROAD flow.
 
 .. code-block:: text
 
             +------------------------------ bg_stage -------------------------------+
     inp --->|-+                                                                     |
     inn --->|-+-> bg_sampler ---- sump, sumn ----> bg_ota ---------------------+--->|---> outp
-    vcm --->|-+   Cs, Cf and gates <------------- (Cf to the outputs in φ2) ---+--->|---> outn
+    vcm --->|-+   Cs, Cf1, Cf2, gates <--------- (Cf to the outputs in φ2) ----+--->|---> outn
             |          ^                            ^        ^                 |    |
-            |          | φ1, φ1e, φ2                | biases | vcntl           |    |
+            |          | φ1, φ1e, φ2, φ2f, φ2r      | biases | vcntl           |    |
     clk --->|----> bg_clocks --------------------+  |        |                 |    |
+            |          ^ g4, g4b                 |  |        |                 |    |
+  gain4 --->|----> bg_gain_sync <-- φ1 ----------+  |        |                 |    |
+  rst_n --->|-------^                               |        |                 |    |
    iref --->|-----------------------------> bg_bias +---> bg_cmfb (Cc, Cr) <---+    |
             +-----------------------------------------------------------------------+
 
-In φ1 both Cs and Cf of each side take the input on their bottom plates,
-with their top plates at vcm, and the outputs are shorted together. In φ2
-Cs goes to vcm and Cf closes the loop around the OTA, so that the output
-settles toward (Cs + Cf)/Cf times the sampled input.
+Each side has four equal 1 pF MIM units. Two form Cs, one is Cf1 and one is
+Cf2. In φ1 all four take the input on their bottom plates, with their top
+plates at vcm, and the outputs are shorted together. In φ2 Cs goes to vcm
+and Cf1 closes the loop around the OTA. At gain 2 Cf2 joins Cf1 on φ2f, and
+the output settles toward 4C/2C times the sampled input. At gain 4 Cf2 goes
+to vcm with Cs on φ2r, and the output settles toward 4C/C times the input.
+Both ratios come from equal units, so neither depends on the fringe of a
+unit's edge. φ2f and φ2r are gated from φ2's own drive stage, so their edges
+follow φ2's.
 
 3. Pins
 =======
@@ -51,11 +63,13 @@ The pins of bg_stage are listed below.
 Pin         Direction  Level                 Description
 ==========  =========  ====================  ============================================
 vdd, vss    supply     1.7 to 1.9 V, 0 V     one supply for every block
-inp, inn    input      0.9 V ± 0.25 V        differential input, sampled in φ1
+inp, inn    input      0.9 V ± 0.25 V        differential input, sampled in φ1, ± 0.125 V at gain 4
 outp, outn  output     0.4 to 1.4 V          differential output, valid at the end of φ2
 vcm         input      0.9 V                 common-mode reference, no static current
 iref        input      1 uA into the pin     reference current, drawn from vdd
 clk         input      0 V or vdd            250 kHz, 50% duty; φ1 while clk is high
+gain4       input      0 V or vdd            gain 4 when high, gain 2 when low (section 4)
+rst_n       input      0 V or vdd            clears the setting to gain 2 while low
 ==========  =========  ====================  ============================================
 
 The outputs are valid from 1.5 us after the falling edge of clk until its
@@ -63,10 +77,10 @@ rising edge. The SAR's sampling switch must open by the rising edge of clk,
 because the outputs are shorted in φ1, which begins at least 5 ns after
 that edge.
 
-4. Operating conditions
+5. Operating conditions
 =======================
 
-Every figure of section 5 holds over the conditions below.
+Every figure of section 6 holds over the conditions below.
 
 =======================  ======================================================
 Condition                Range
@@ -84,14 +98,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V,
 capacitors high at ss and low at ff. The noise row runs at 85 C at each
 corner.
 
-5. Electrical characteristics
+6. Electrical characteristics
 =============================
 
 The first rows are those of the specification, the rest the project's own.
 Source "extracted core" means that the stage benches simulate bg_core from
 the capacitance extraction of its layout, with the sampler and the clock
 generator as schematics with estimated wire loads. Source "model" means a
-figure of the real-number model of section 7, or a comparison of the model
+figure of the real-number model of section 8, or a comparison of the model
 with those same transistors. A stretch row gates nothing.
 
 .. electrical table, generated by tools/datasheet.py
@@ -357,11 +371,11 @@ Every figure below comes from .ci/run on a clean clone of 11f8679. Min and Max s
 
 .. end of electrical table
 
-6. Typical curves
+7. Typical curves
 =================
 
 Every curve below is drawn by tools/datasheet.py from the report of the run
-that section 5 names, except the noise by device group, which comes from a
+that section 6 names, except the noise by device group, which comes from a
 diagnostic run on the schematic (``make noise-groups CORNER=ff_cold``).
 
 .. figure:: settling.png
@@ -389,7 +403,7 @@ diagnostic run on the schematic (``make noise-groups CORNER=ff_cold``).
    Output spectrum of the model for a full-scale sine at 250 kS/s, 1024
    coherent samples at tt, with sampled noise.
 
-7. Behavioural model
+8. Behavioural model
 ====================
 
 model/bg_stage.sv is a real-number SystemVerilog model that runs in Icarus
@@ -432,10 +446,10 @@ steps, the fitted offset, and the SFDR of the model for a full-scale sine
 with noise on. model/tb_bg_stage.sv is the model's self-checking Icarus
 bench, which ``make test`` runs.
 
-8. What was run and what was not
+9. What was run and what was not
 ================================
 
-The following was run for the figures of section 5:
+The following was run for the figures of section 6:
 
 - every row of the table at the five corners, with ``signoff run`` through
   ``make check``, the stage on the extracted core and the core alone in its
@@ -465,15 +479,15 @@ The following was not run, or is an estimate:
 - Supply rejection, settling after a supply step and the gain-of-4 setting
   were not simulated.
 
-9. Layout
-=========
+10. Layout
+==========
 
 bg_core is drawn by Magic Tcl scripts from the kit's device generators, with
 the input pair as a cross-coupled quad, the PMOS sources and the sinks in
 common centroids with end dummies, and the CMFB capacitors in one array
 mirrored about the differential axis. It has zero DRC errors in Magic and
 KLayout and an LVS match in netgen, and its area is 18,756 um2 (110.1 um by
-170.4 um), in the run that section 5 names.
+170.4 um), in the run that section 6 names.
 
 .. figure:: bg_core_layout.png
 

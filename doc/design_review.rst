@@ -32,9 +32,9 @@ Rows 1 to 7 come from the first review and rows 8 to 10 from the second.
                                                            ss_cold and 1.7 V
 6    Charge released onto vcntl leaves a         medium    Cr = Cc/2, half-size dummy at the vcntl      cm_startup, start_state
      common-mode error of q/Cr                             switch
-7    Gain 4 cannot meet the rows on the          medium    Cs and Cf are each one instance of one       no test, gain 4 is later work
-     gain-of-2 budget, and a Cs drawn as one               1 pF unit; gain 4 adds two units, needs      (pending gain4)
-     plate is off ratio                                    A >= 2200 and a pin retimed into phi1
+7    Gain 4 cannot meet the rows on the          medium    Four equal 1 pF units a side, Cf2            the gain4 rows and gain_switch
+     gain-of-2 budget, and a Cs drawn as one               switched between the output and vcm, and     at every corner (section 4)
+     plate is off ratio                                    a pin latched in phi1
 8    Gain, settling and function run at a        medium    The start state is the DC-path operating     start_state at every corner,
      forced common mode that the switched                  point, which charge injection can move;      within 2 mV
      loop may not reach                                    50 cycles from either rail must end
@@ -109,3 +109,56 @@ is 0.99962 V and the common mode 0.9033 V. The first cycle from the short
 start gives 0.99953 V and 0.9036 V, so the short start lies within 0.08 mV
 in Vod and 0.31 mV in common mode of the 50-cycle state, against the 2 mV
 allowed.
+
+4. Review of the gain-of-4 setting
+==================================
+
+The plan's section on the gain-of-4 setting was reviewed before any of it
+was built, and the work order for it once more. The drawn core and the
+model were reviewed at the same time, which gave F1. The table lists each
+finding with the repair and the row, bench or test that covers it.
+
+===  ==========================================  ========  ==========================================  ==============================
+#    Failing case                                Severity  Repair                                      Covered by
+===  ==========================================  ========  ==========================================  ==============================
+F1   CI took 37 min on 8 cores, 23.5 min of it   medium    The model bench runs its six transistor      README, section 3 (wall time
+     in three model faults that refit the                  decks in parallel, and each model fault      and the split of spec and
+     model at five corners in series                       names a copy of its row held to one          faults from report.json);
+                                                           corner                                       model_gain_match_ss_hot,
+                                                                                                        model_agreement_fast_ss_hot,
+                                                                                                        model_offset_ff_hot
+G1   A register on the rising edge of phi1       high      bg_gain_sync is a latch transparent while    logic_bench (the rule at every
+     converts the first sample at the old                  phi1 is high, so a sample's gain is the      sample), gain4_function and
+     gain                                                  pin's level at the fall of its phi1          settle4 from a start in phi1
+G2   The asynchronous clear changes the gain     medium    The clear stays asynchronous. The            gain_switch prints the sample
+     inside phi2                                           datasheet states its effect inside phi2      cleared inside phi2;
+                                                                                                        logic_bench counts cleared
+                                                                                                        samples apart
+G3   gain_switch never reaches the latch's       low       Pin moves at the fall of phi1, 1 ns either   gain_switch at every corner,
+     sampling instant                                      side, and between the fall of clk and the    from the corner's own delay
+                                                           fall of phi1, placed from the measured       of phi1
+                                                           delay of phi1
+G4   CI would pass 30 minutes                    medium    The gain-4 fit in its own bench              model_gain4; the planted fault
+                                                           model_gain4, gain_switch one transient a     logic_latch_open_in_amplify
+                                                           corner, the logic fault aimed at the         fails logic_bench
+                                                           Icarus bench
+V1   Parallel decks alone leave CI near 34 min   high      The model faults name copies of their rows   the same as F1
+                                                           held to one corner, with the reason in
+                                                           each copy
+V2   A model that outputs 4 Vin meets the        high      model_gain4 also prints the gain match and   model_gain4_gain_match,
+     gain-4 agreement row                                  the agreement at a 1 MHz clock               model_gain4_agreement_fast
+V3   A clear to gain 4 would not be caught       medium    The reset test stops the clock in either     logic_reset, logic_unknown;
+                                                           phase and checks g4 = 0 and g4b = 1; the     a clear to gain 4 tried on a
+                                                           random bench asserts rst_n at random         copy gave 6 reset failures
+                                                           instants
+V4   The model bench and the noise bench read    medium    Both read the sums of the units; the model   model, noise, noise4 at every
+     capacitors that the four-unit sampler no              bench lists the latch and holds gain4 low    corner
+     longer has                                            at gain 2
+V5   Targets that run stage benches lack the     medium    Every such target depends on make logic;     every stage bench; the
+     flow's netlist; a synthesised netlist                 the benches simulate the routed netlist      Makefile's logic target
+     lacks the clock buffer                                written by write_cdl, buffers included
+===  ==========================================  ========  ==========================================  ==============================
+
+The clock bench runs both settings, so phi2r is timed at gain 4 and checked
+to stay low at gain 2. The flow's SDC places the capture of g4 and g4b 5 ns
+after the fall of phi1, so the setup slack is the margin within the gap.

@@ -3,20 +3,27 @@
 balance-gain is a fully differential switched-capacitor amplifier with a gain
 of 2 on SKY130 (sky130A). It samples a ±0.5 V differential input in phase φ1
 and drives ±1 V differential into the sampling array of a 10-bit SAR ADC in
-phase φ2, at 250 kS/s from a 1.7 to 1.9 V supply, over -20 to 85 C. The stage
+phase φ2, at 250 kS/s from a 1.7 to 1.9 V supply, over -20 to 85 C. The pin
+gain4 selects a gain of 4 for a ±0.25 V input, and the level of the pin when
+φ1 ends sets the gain of that sample. The stage
 is a flip-around amplifier built around a folded-cascode OTA with wide-swing
 cascodes, and its common mode is held by switched-capacitor feedback that
-draws no static current. Every block is a hand-written SPICE subcircuit of
-the kit's devices.
+draws no static current. Every analog block is a hand-written SPICE
+subcircuit of the kit's devices. The setting latch bg_gain_sync is
+SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and the
+stage's benches simulate its routed netlist at transistor level.
 
 ```
           +------------------------------ bg_stage -------------------------------+
   inp --->|-+                                                                     |
   inn --->|-+-> bg_sampler ---- sump, sumn ----> bg_ota ---------------------+--->|---> outp
-  vcm --->|-+   Cs, Cf and gates <------------- (Cf to the outputs in φ2) ---+--->|---> outn
+  vcm --->|-+   Cs, Cf1, Cf2, gates <--------- (Cf to the outputs in φ2) ----+--->|---> outn
           |          ^                            ^        ^                 |    |
-          |          | φ1, φ1e, φ2                | biases | vcntl           |    |
+          |          | φ1, φ1e, φ2, φ2f, φ2r      | biases | vcntl           |    |
   clk --->|----> bg_clocks --------------------+  |        |                 |    |
+          |          ^ g4, g4b                 |  |        |                 |    |
+gain4 --->|----> bg_gain_sync <-- φ1 ----------+  |        |                 |    |
+rst_n --->|-------^                               |        |                 |    |
  iref --->|-----------------------------> bg_bias +---> bg_cmfb (Cc, Cr) <---+    |
           +-----------------------------------------------------------------------+
 ```
@@ -82,7 +89,7 @@ Magic and KLayout and an LVS match in netgen. The 500 kS/s stretch row is
 missed, because the sampling capacitors were doubled for noise (design
 notes, section 5.2), and it gates nothing. The model rows compare the
 real-number model, fitted at each corner from the block benches, with the
-same transistors (datasheet, section 7). All five planted faults of the
+same transistors (datasheet, section 8). All five planted faults of the
 stage and the one of the core are caught: a missing PMOS source unit
 (function 25.5 to 35.0 mV), a late early phase (clock_lead -0.5 to -0.3 ns),
 a missing sink unit (model_offset 18.1 to 24.5 mV), the model's gain held at
@@ -100,11 +107,13 @@ The ports of bg_stage are listed below.
 | Port | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V | one supply for every block |
-| inp, inn | input | 0.9 V ± 0.25 V | differential input, sampled in φ1 |
+| inp, inn | input | 0.9 V ± 0.25 V, ± 0.125 V at gain 4 | differential input, sampled in φ1 |
 | outp, outn | output | 0.4 to 1.4 V | differential output, 1 pF of MIM each |
 | vcm | input | 0.9 V | common-mode reference |
 | iref | input | 1 uA into the pin | reference current, drawn from vdd |
 | clk | input | 0 V or vdd | 250 kHz, 50% duty; φ1 follows clk high, φ2 clk low |
+| gain4 | input | 0 V or vdd | gain 4 when high; its level at the fall of φ1 sets that sample's gain |
+| rst_n | input | 0 V or vdd | clears the setting to gain 2 while low, with or without a clock |
 
 The outputs are valid from 1.5 us after the falling edge of clk until its
 rising edge. The SAR's sampling switch must be open by the rising edge of
@@ -114,8 +123,9 @@ that edge (19.4 ns at ff_cold, output_hold in section 1, extracted core).
 ## 3. Use
 
 The project needs `signoff`, the sign-off tool of this flow, with ngspice,
-Magic, netgen, KLayout, Icarus Verilog and the sky130A kit under
-`PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The
+Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and the stock
+OpenROAD flow under `FLOW_HOME` (platform sky130hd), and the sky130A kit
+under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The
 fit, its tests and the plots are Python with numpy, scipy, pytest and
 matplotlib.
 
@@ -141,6 +151,7 @@ Further targets are listed below.
 | `make test` | the pytest tests and the model's Icarus bench, also part of `make check` |
 | `make datasheet LABEL="..."` | redraws the datasheet's curves and table from the report of `make check` |
 | `make layout` | builds build/layout/bg_core.gds from the Magic scripts, failing on an empty GDS |
+| `make logic` | runs bg_gain_sync through the stock OpenROAD flow, times it at the slow and fast corners and writes its routed netlist with the kit's cells into build/logic |
 | `make layout-block BLOCK=bg_ota` | builds one block alone, for its own checks |
 | `make layout-png` | redraws doc/bg_core_layout.png from the GDS with KLayout |
 | `make sim BENCH=noise CORNER=ff_hot` | runs one bench at one corner |
@@ -155,12 +166,13 @@ Further targets are listed below.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: bg_ota, bg_bias, bg_cmfb, bg_core, bg_sampler, bg_clocks, bg_stage |
+| logic/ | the setting latch bg_gain_sync, its flow settings, SDC and flow script, the timing and netlist scripts, the flow's figures, and its Icarus bench around the stage model |
 | layout/ | the Magic scripts: one a block (bg_ota, bg_bias, bg_cmfb), bg_core that places and wires them, and the drawing primitives they share |
 | benches/ | ngspice decks, one for each row, the diagnostics margins and noise_groups, and the shared fixtures |
 | char/ | the gm/Id deck of `make gmid` and the crossings configuration |
 | signoff/ | the configurations of the stage and the core, the locked limits and the pending list |
 | model/ | the real-number model, its runner and Icarus bench, the fit and the model bench |
-| tests/ | pytest tests of the fit and the datasheet generator, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the fit, the flow's figures and the datasheet generator, with their inputs in tests/cases/ |
 | tests/faults/ | the planted faults, each a patch that signoff applies to a copy |
 | tools/ | the set-up script, the layout picture's generator and the datasheet generator |
-| doc/ | datasheet and its curves, budgets, design review, design notes, crossings and the layout picture |
+| doc/ | datasheet and its curves, budgets, design review, design notes, crossings, the layout picture, and the recorded attempts at a missed row in doc/attempts/ |

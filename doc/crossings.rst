@@ -34,16 +34,20 @@ settle_fast) at each crossing, and writes build/crossings/summary.txt. The
 core is simulated from its extraction, the sampler and the clock generator
 from their schematics. The offset, current and op benches were not run,
 since their rows hold at the typical corner alone. The target is outside CI,
-and one run takes about 2.5 minutes on 8 cores.
+and one run took about 2.5 minutes on 8 cores before the gain-4 benches
+(function4, settle4, loop4, noise4 and gain_switch) joined its list. Those
+have not been run at the crossings, and the sampler and the clock generator
+have changed for the gain-4 setting since the run of section 3.
 
 3. Results
 ==========
 
 The table gives the worst figure of each row at each crossing, from one run
 of ``make crossings`` at 2fc4e53, on the extracted core with the sampler and
-the clock generator as schematics. The circuit has not changed since, and
+the clock generator as schematics. The core has not changed since, and
 the one later change to the layout scripts gives the same extracted
-netlist. A row with two figures
+netlist. The sampler now has four 1 pF units a side in place of two 2 pF
+units, and the clock generator the gated phases of the gain-4 setting. A row with two figures
 (both steps, both gaps, both rails) shows the worse one.
 
 ==========================  ======================  ============  =============  ===========  ============

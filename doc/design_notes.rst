@@ -11,7 +11,7 @@ fix. In sections 1 to 4 the figures name the bench and corner that gave
 them, from single runs with ``signoff sim`` on the schematic, which are not
 kept. Figures of an earlier sizing come from runs of that sizing, which are
 not kept either, nor are the transients of one gate into 1 pF behind the
-charge figures of section 2. Sections 5 to 7 say at their head which runs
+charge figures of section 2. Sections 5 to 8 say at their head which runs
 their figures come from.
 
 1. Core
@@ -296,3 +296,58 @@ capacitors and the gates of the input pair give 0.20 pF. The rest is likely
 the input pair's coupling to the folding node, which moves with the output
 and holds no capacitor of the netlist. It is not modelled, and
 model_gain_match keeps half its 0.01% limit in hand.
+
+8. Gain-of-4 setting
+====================
+
+The figures of this section come from single runs with ``signoff sim`` on
+the extracted core, from the flow's own reports and from the Icarus bench,
+none of which are kept.
+
+8.1 Setting latch timed against a pin change at the fall of phi1
+----------------------------------------------------------------
+
+The first SDC let gain4 and rst_n change up to the fall of phi1 and kept
+the latch's own checks. The flow then reported -0.90 ns of setup on gain4
+and -1.52 ns of recovery on rst_n at the slow corner, and added a hold
+buffer on rst_n. Both pins are asynchronous to clk, so a change inside the
+latch's aperture must resolve in the non-overlap gap rather than be timed.
+The SDC now disables the latch's setup, hold, recovery and removal checks,
+and times the latest change that the latch accepts on to g4 and g4b
+against a capture 5 ns after the fall of phi1. The slow corner then has
+4.01 ns of setup slack and the fast corner 5.35 ns of hold slack, both with
+the 5% derate, and the undetermined window of a sample is stated in the
+datasheet from gain_switch instead.
+
+8.2 Gain-4 start delay held at the gain-2 value
+-----------------------------------------------
+
+The model first waited the gain-2 start delay and then the rest of the
+gain-4 delay, so a gain-4 start shorter than the gain-2 one could not be
+fitted. The model's own bench caught it with a gain-4 step whose start
+lies ahead of the gain-2 start. The model now waits for the earlier of the
+two delays and then for the rest of the one that g4 selects.
+
+8.3 Signed samples merged in the gain_switch bench
+--------------------------------------------------
+
+The first run of gain_switch at tt read 499 mV of error. ngspice's compose
+took "0.25 -0.25" as one difference, so the vectors of samples and inputs
+were shorter than thirteen and misaligned. Each signed entry is now
+bracketed, and the run reads 0.83 mV at tt.
+
+8.4 Gain match of the gain-4 model
+----------------------------------
+
+The gain error of the gain-4 model lies 0.0071% (ss_cold) to 0.0097%
+(ss_hot) below the transistors', against the 0.01% of
+model_gain4_gain_match. The cause is that of section 7.4, doubled because
+the feedback factor halves at gain 4. In the transistor stage at ss_hot the
+OTA's secant gain at Vod = ±1 V reads 75.7 dB from the summing-node voltage
+at the end of a 20 us amplify phase, against 76.1 dB from the headroom fit,
+which accounts for about 0.003% of the 0.0097%. Taken as a feedback factor,
+the rest would need about 0.47 pF more on the summing node than the fit
+holds, against the 0.19 pF of section 7.4 at gain 2, so its cause is not
+settled. The fit takes β from the netlist's capacitors alone, as the model's
+parameters require, and the difference is left in the row's margin.
+

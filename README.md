@@ -42,63 +42,83 @@ run that section 1 names.
 The table gives each row of the specification and the project's own rows,
 with the worst figure over the corners. The [datasheet](doc/datasheet.rst)
 gives each with its minimum, typical and maximum, and its curves. Every
-figure comes from one run of .ci/run on a clean clone of 11f8679, which runs
+figure comes from one run of .ci/run on a clean clone of 085aefe, which runs
 `make check`:
 `signoff run signoff/balance_gain.toml` for the stage and `signoff run
 signoff/core.toml` for the core. In the stage every bench simulates bg_core from its
 capacitance extraction (source "extracted"), with the sampler and the clock
-generator as schematics with estimated wire loads. switch_resistance runs on
-the sampler gate alone (source "schematic"). Corners are tt (1.8 V, 27 C),
-ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -20 C) and
-ff_hot (1.9 V, 85 C), with passives high at ss and low at ff. The noise row
-runs at 85 C at each corner, which the sign-off tool labels by the corner
-with temp=85.
+generator as schematics with estimated wire loads and the setting latch as
+the routed netlist of the flow. switch_resistance runs on the sampler gate
+alone (source "schematic"). Corners are tt (1.8 V, 27 C), ss_cold (1.7 V,
+-20 C), ss_hot (1.7 V, 85 C), ff_cold (1.9 V, -20 C) and ff_hot (1.9 V,
+85 C), with passives high at ss and low at ff. The noise rows run at 85 C at
+each corner, which the sign-off tool labels by the corner with temp=85. The
+gain-2 rows run with gain4 held low, and the rows named gain4 with it held
+high.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| function_tt, abs(Vod - 2 Vid) at the end of φ2 | at most 4 mV | 0.47 mV | tt | extracted |
-| function, the same at every corner | at most 4 mV | 0.57 mV | ff_hot | extracted |
-| settling, 1.5 us into φ2, ±0.5 V steps | at most 0.1 % | 0.00025 % | ff_cold | extracted |
-| gain_error | at most 0.3 % | 0.055 % | ff_cold | extracted |
-| phase_margin, differential loop | at least 60 deg | 78.3 deg | ff_cold | extracted |
+| function_tt, abs(Vod - 2 Vid) at the end of φ2 | at most 4 mV | 0.38 mV | tt | extracted |
+| function, the same at every corner | at most 4 mV | 0.52 mV | ff_hot | extracted |
+| settling, 1.5 us into φ2, ±0.5 V steps | at most 0.1 % | 0.00087 % | ff_cold | extracted |
+| gain_error | at most 0.3 % | 0.050 % | ff_hot | extracted |
+| phase_margin, differential loop | at least 60 deg | 78.7 deg | ff_cold | extracted |
 | cm_phase_margin, common-mode loop in φ2 | at least 45 deg | 88.3 deg | ff_cold | extracted |
-| cm_startup, 50 cycles from either rail | at most 30 mV | 4.7 mV | ff_hot | extracted |
-| offset_sigma, 40 seeded samples | at most 2 mV | 1.28 mV | tt | extracted |
-| noise at 85 C, a .noise estimate over both phases | at most 150 uVrms | 123.2 uVrms | ff, 85 C | extracted |
-| supply_current, 250 kS/s | at most 27 uA | 20.3 uA | tt | extracted |
-| model_agreement, model against transistors over 12 input steps | at most 2 mV | 0.048 mV | ss_hot | model |
-| settling_500k (stretch), 0.7 us into φ2 | at most 0.1 % | 0.60 %, missed | ss_hot | extracted |
-| sfdr (stretch), full-scale sine at 250 kS/s | at least 66 dB | 87.2 dB | ss_hot | model |
+| cm_startup, 50 cycles from either rail | at most 30 mV | 5.3 mV | ff_hot | extracted |
+| offset_sigma, 40 seeded samples | at most 2 mV | 1.10 mV | tt | extracted |
+| noise at 85 C, a .noise estimate over both phases | at most 150 uVrms | 122.1 uVrms | ff_cold, 85 C | extracted |
+| supply_current, 250 kS/s | at most 27 uA | 20.4 uA | tt | extracted |
+| model_agreement, model against transistors over 12 input steps | at most 2 mV | 0.049 mV | ss_hot | model |
+| settling_500k (stretch), 0.7 us into φ2 | at most 0.1 % | 0.66 %, missed | ss_hot | extracted |
+| sfdr (stretch), full-scale sine at 250 kS/s | at least 66 dB | 87.1 dB | ss_hot | model |
 | phase_margin_core, bg_core alone | at least 60 deg | 77.4 deg | ff_cold | extracted |
 | input_gm, short-circuit gm of each side | at least 60 uS | 71.1 uS | tt | extracted |
-| gain_end, OTA gain at Vod = ±1 V | at least 61 dB | 62.9 dB | ss_hot | extracted |
-| gain_error_mismatch, each of 40 samples | at most 0.3 % | 0.064 % | tt | extracted |
+| gain_end, OTA gain at Vod = ±1 V | at least 61 dB | 62.8 dB | ss_hot | extracted |
+| gain_error_mismatch, each of 40 samples | at most 0.3 % | 0.063 % | tt | extracted |
 | switch_resistance, 0.4 to 1.4 V | at most 10 kOhm | 7.47 kOhm | ss_cold | schematic |
 | cm_phase_margin_sampling, common-mode loop in φ1 | at least 45 deg | 85.2 deg | ff_hot | extracted |
-| start_state, 50 cycles against the short start | at most 2 mV | 0.39 mV | ss_cold | extracted |
-| clock_gap, φ1 and φ2 apart, complements included | 5 to 30 ns | 8.4 to 18.4 ns | ff_cold, ss_hot | extracted |
-| clock_lead, φ1e ahead of φ1 | 3 to 10 ns | 4.0 to 7.3 ns | ff_cold, ss_hot | extracted |
-| clock_edge, at the real gates | at most 2 ns | 0.36 ns | ss_cold | extracted |
+| start_state, 50 cycles against the short start | at most 2 mV | 0.56 mV | ff_hot | extracted |
+| clock_gap, φ1 and φ2 apart, complements and gated phases included, both settings | 5 to 30 ns | 8.3 to 18.3 ns | ff_cold | extracted |
+| clock_lead, φ1e ahead of φ1 | 3 to 10 ns | 4.1 to 7.4 ns | ff_cold | extracted |
+| clock_edge, at the real gates | at most 2 ns | 0.39 ns | ss_cold | extracted |
 | output_hold, after the rising edge of clk | at least 5 ns | 19.4 ns | ff_cold | extracted |
-| model_gain_match, gain error of model against transistors | at most 0.01 % | 0.0048 % | ss_hot | model |
-| model_agreement_fast, the same over steps at a 1 MHz clock | at most 5 mV | 2.04 mV | ff_cold | model |
+| model_gain_match, gain error of model against transistors | at most 0.01 % | 0.0049 % | ss_hot | model |
+| model_agreement_fast, the same over steps at a 1 MHz clock | at most 5 mV | 1.83 mV | ff_cold | model |
 | model_offset, fitted systematic offset | at most 0.5 mV | 0.0004 mV | ff_hot | model |
+| gain4_function, abs(Vod - 4 Vid) over seven levels within ±0.25 V | at most 4 mV | 1.02 mV | ff_hot | extracted |
+| gain4_settling, 1.5 us into φ2, ±0.25 V steps | at most 0.1 % | 0.020 % | ss_hot | extracted |
+| gain4_gain_error | at most 0.3 % | 0.098 % | ff_hot | extracted |
+| gain4_phase_margin, at gain 4's feedback factor and load | at least 60 deg | 83.2 deg | ff_cold | extracted |
+| gain4_noise at 85 C, a .noise estimate over both phases | at most 150 uVrms | 96.8 uVrms | ff_cold, 85 C | extracted |
+| gain4_gain_error_mismatch, each of 40 samples | at most 0.3 % | 0.114 % | tt | extracted |
+| gain_switch, every sample within 4 mV of the gain that the rule gives | at most 4 mV | 1.02 mV | ff_hot | extracted |
+| model_gain4_agreement, over steps within ±0.25 V | at most 2 mV | 0.098 mV | ss_hot | model |
+| model_gain4_gain_match | at most 0.01 % | 0.0097 % | ss_hot | model |
+| model_gain4_agreement_fast, at a 1 MHz clock | at most 5 mV | 0.92 mV | ss_hot | model |
+| logic_route and logic_antenna, violations of the latch's route | 0 | 0 and 0 | flow | flow |
+| logic_setup_slack, slow corner, 5% derate, against 5 ns after φ1 falls | at least 0 ns | 4.01 ns | slow | flow |
+| logic_hold_slack, fast corner, 5% derate | at least 0 ns | 5.35 ns | fast | flow |
+| logic_bench, logic_unknown and logic_reset, the latch around the stage model | 0 | 0, 0 and 0 | 365 samples | logic bench |
 
 Both configurations end in SIGNOFF PASS. The core has zero DRC errors in
 Magic and KLayout and an LVS match in netgen. The 500 kS/s stretch row is
 missed, because the sampling capacitors were doubled for noise (design
-notes, section 5.2), and it gates nothing. The model rows compare the
-real-number model, fitted at each corner from the block benches, with the
-same transistors (datasheet, section 8). All five planted faults of the
-stage and the one of the core are caught: a missing PMOS source unit
-(function 25.5 to 35.0 mV), a late early phase (clock_lead -0.5 to -0.3 ns),
-a missing sink unit (model_offset 18.1 to 24.5 mV), the model's gain held at
-mid-scale (model_gain_match 0.0165% at ss_hot) and the model's slew limit
-dropped (model_agreement_fast 7.4 to 91.3 mV), and crossed input straps in
-the layout (LVS). The crossings of the ranges are run outside CI by `make
-crossings`, and every row holds there but the OTA gain at the ends of the
-swing at ff, 1.7 V and 85 C (59.0 dB), which stays listed in signoff/pending
-with the later gain-of-4 setting. `make check` prints the list.
+notes, section 5.2), and it gates nothing. model_gain4_gain_match keeps
+only 3% of its limit at ss_hot (design notes, section 8.4). The model rows
+compare the real-number model, fitted at each corner from the block
+benches, with the same transistors (datasheet, section 8). All six planted
+faults of the stage and the one of the core are caught: a missing PMOS
+source unit (function 25.6 to 34.9 mV), a late early phase (clock_lead -0.5
+to -0.3 ns), a missing sink unit (model_offset_ff_hot 24.6 mV), the model's
+gain held at mid-scale (model_gain_match_ss_hot 0.0167%), the model's slew
+limit dropped (model_agreement_fast_ss_hot 96.4 mV), the setting latch open
+in φ2 instead of φ1 (logic_bench, 362 failing samples), and crossed input
+straps in the layout (LVS). Each model fault names a copy of its row held to
+the one corner where it was caught, so that it refits the model once. The
+crossings of the ranges are run outside CI by `make crossings`, and every
+row holds there but the OTA gain at the ends of the swing at ff, 1.7 V and
+85 C (59.0 dB), which stays listed in signoff/pending. The gain-4 rows have
+not been run at the crossings yet. `make check` prints the list.
 
 ## 2. Ports
 
@@ -134,15 +154,17 @@ that are missing and the Python packages with pip) and then run:
 
 ```
 make demo     # the whole stage at tt over seven input samples, Vod at the end of each φ2
-make check    # the test command: make test and make layout, then signoff run on every configuration in signoff/
+make check    # the test command: make test, make layout and make logic, then signoff run on every configuration in signoff/
 ```
 
 `make demo` prints vod0 to vod6 for inputs of +0.5, -0.5, +0.333, -0.333,
 +0.167, -0.167 and 0 V, and error_mv, the worst abs(Vod - 2 Vid). `make
-test` runs the pytest tests of the fit and the datasheet generator, and the
-model's self-checking Icarus bench. The run of .ci/run on a clean clone of
-11f8679, with an empty HOME, took 16 minutes 2 seconds on 8 cores, 11 of
-them in the planted faults, which fit the model again at every corner.
+test` runs the pytest tests of the fit, the flow's figures and the datasheet
+generator, and the model's self-checking Icarus bench. The run of .ci/run on a clean clone of
+085aefe, with an empty HOME and nothing beside the clone but the shared
+folder, took 14 minutes 5 seconds on 8 cores. By its report.json the
+stage's rows took 654 s and its planted faults 132 s, and the core's rows
+and faults 2 s each.
 
 Further targets are listed below.
 

@@ -176,6 +176,15 @@ module tb_bg_stage;
         return value != value;
     endfunction
 
+    // Readings fall between model steps, where the output holds the exact
+    // discrete sum. That sum equals the exponential at the last step time, so
+    // t2 is the reading time rounded down to the step grid.
+    function automatic real step_output(input real vin, input real length_ns, input real gain,
+                                        input real start, input real tau);
+        real t2 = start + $floor((length_ns * 1e-9 - start) / STEP) * STEP;
+        return gain * vin * (1.0 - $exp(-(t2 - start) / tau));
+    endfunction
+
     // v = G(v) vin by fixed-point iteration, which converges fast as G moves
     // by parts per thousand over the output range
     function automatic real settled_output(input real vin);
@@ -189,13 +198,9 @@ module tb_bg_stage;
     // Checks
     // ------------------------------------------------------------------------
 
-    // Readings fall between model steps, where the output holds the exact
-    // discrete sum. That sum equals the exponential at the last step time, so
-    // T2 is the reading time rounded down to the step grid.
     task automatic check_step();
         real   vin    [0:1] = '{0.4, -0.25};
         real   length [0:1] = '{194.5, 115.5};
-        real   t2;
         real   expected;
         bit    pass    = 1'b1;
         string numbers = "";
@@ -203,8 +208,7 @@ module tb_bg_stage;
         active = STEP_CHECK;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], length[i]);
-            t2       = T_START + $floor((length[i] * 1e-9 - T_START) / STEP) * STEP;
-            expected = GAIN * vin[i] * (1.0 - $exp(-(t2 - T_START) / TAU));
+            expected = step_output(vin[i], length[i], GAIN, T_START, TAU);
             judge(close(step_vod, expected, TOLERANCE), vin[i], step_vod, expected, pass, numbers);
         end
         report("step", pass, numbers);
@@ -344,7 +348,6 @@ module tb_bg_stage;
     task automatic check_gain4();
         real   vin    [0:1] = '{0.2, -0.25};
         real   length [0:1] = '{300.5, 1995.5};
-        real   t2;
         real   expected;
         bit    pass    = 1'b1;
         string numbers = "";
@@ -352,8 +355,7 @@ module tb_bg_stage;
         active = GAIN4_CHECK;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], length[i]);
-            t2       = GAIN4_START + $floor((length[i] * 1e-9 - GAIN4_START) / STEP) * STEP;
-            expected = GAIN4 * vin[i] * (1.0 - $exp(-(t2 - GAIN4_START) / GAIN4_TAU));
+            expected = step_output(vin[i], length[i], GAIN4, GAIN4_START, GAIN4_TAU);
             judge(close(gain4_vod, expected, TOLERANCE), vin[i], gain4_vod, expected, pass, numbers);
         end
         report("gain4", pass, numbers);

@@ -89,7 +89,8 @@ change at any time, and it needs no synchronism with clk.
 
 φ1 falls 12.1 ns (ff_cold) to 21.8 ns (ss_cold) after the falling edge of
 clk. At every corner the gain follows the rule for a pin change 1 ns before
-and 1 ns after the fall of φ1 (gain_switch). A change of gain4 from 11 ns to
+and 1 ns after the fall of φ1 (gain_switch on the extracted core, in the run
+that section 6 names). A change of gain4 from 11 ns to
 23 ns after the falling edge of clk therefore sets the gain of either the
 current sample or the next one. A change before that window applies to the
 current sample, and a change after it to the next.
@@ -99,7 +100,7 @@ whether the clock runs or is stopped in either phase, and gain4 is ignored.
 A clear asserted inside φ2 changes the conversion in progress, because Cf2
 then moves from vcm to the output. With the clear 1 us before the end of φ2
 the output of a +0.25 V sample at gain 4 reads within 0.26 mV of the gain-2
-value (gain_switch, every corner). A clear later in φ2 leaves the output
+value (gain_switch, every corner, the same run). A clear later in φ2 leaves the output
 between the two gains, and that sample must be discarded.
 
 The latch was taken through the kit's stock OpenROAD flow (sky130hd) at the

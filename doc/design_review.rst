@@ -162,3 +162,6 @@ V5   Targets that run stage benches lack the     medium    Every such target dep
 The clock bench runs both settings, so phi2r is timed at gain 4 and checked
 to stay low at gain 2. The flow's SDC places the capture of g4 and g4b 5 ns
 after the fall of phi1, so the setup slack is the margin within the gap.
+The rows named in the table are those of the run in the README results
+table. The count of V3 comes from one run of the logic bench on a copy of
+the latch with its clear changed to gain 4, which is not kept.

@@ -198,35 +198,56 @@ module tb_bg_stage;
     // Checks
     // ------------------------------------------------------------------------
 
-    task automatic check_step();
-        real   vin    [0:1] = '{0.4, -0.25};
-        real   length [0:1] = '{194.5, 115.5};
+    // The output of the stage that a check drives, and what it should read
+    // at the end of an amplify phase of length_ns after input vin
+    function automatic real output_of(input int check);
+        case (check)
+            STEP_CHECK:    return step_vod;
+            SETTLED_CHECK: return settled_vod;
+            GAIN4_CHECK:   return gain4_vod;
+            default:       $fatal(1, "tb_bg_stage: no output for check %0d", check);
+        endcase
+        return 0.0;
+    endfunction
+
+    function automatic real expected_of(input int check, input real vin, input real length_ns);
+        case (check)
+            STEP_CHECK:    return step_output(vin, length_ns, GAIN, T_START, TAU);
+            SETTLED_CHECK: return settled_output(vin);
+            GAIN4_CHECK:   return step_output(vin, length_ns, GAIN4, GAIN4_START, GAIN4_TAU);
+            default:       $fatal(1, "tb_bg_stage: no expectation for check %0d", check);
+        endcase
+        return 0.0;
+    endfunction
+
+    // Two cycles on one stage, each read at the end of its amplify phase
+    task automatic check_readings(input string name, input int check,
+                                  input real vin0, input real length0,
+                                  input real vin1, input real length1);
+        real   vin    [0:1];
+        real   length [0:1];
         real   expected;
         bit    pass    = 1'b1;
         string numbers = "";
 
-        active = STEP_CHECK;
+        vin[0] = vin0;  length[0] = length0;
+        vin[1] = vin1;  length[1] = length1;
+        active = check;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], length[i]);
-            expected = step_output(vin[i], length[i], GAIN, T_START, TAU);
-            judge(close(step_vod, expected, TOLERANCE), vin[i], step_vod, expected, pass, numbers);
+            expected = expected_of(check, vin[i], length[i]);
+            judge(close(output_of(check), expected, TOLERANCE), vin[i], output_of(check),
+                  expected, pass, numbers);
         end
-        report("step", pass, numbers);
+        report(name, pass, numbers);
+    endtask
+
+    task automatic check_step();
+        check_readings("step", STEP_CHECK, 0.4, 194.5, -0.25, 115.5);
     endtask
 
     task automatic check_settled_gain();
-        real   vin [0:1] = '{0.5, -0.35};
-        real   expected;
-        bit    pass    = 1'b1;
-        string numbers = "";
-
-        active = SETTLED_CHECK;
-        for (int i = 0; i < 2; i++) begin
-            cycle(vin[i], 1995.5);
-            expected = settled_output(vin[i]);
-            judge(close(settled_vod, expected, TOLERANCE), vin[i], settled_vod, expected, pass, numbers);
-        end
-        report("settled_gain", pass, numbers);
+        check_readings("settled_gain", SETTLED_CHECK, 0.5, 1995.5, -0.35, 1995.5);
     endtask
 
     // 500 steps at 1 mV each, while the exponential asks for 6 mV or more
@@ -346,19 +367,7 @@ module tb_bg_stage;
 
     // The step at gain 4 starts at GAIN4_START and rises with GAIN4_TAU.
     task automatic check_gain4();
-        real   vin    [0:1] = '{0.2, -0.25};
-        real   length [0:1] = '{300.5, 1995.5};
-        real   expected;
-        bit    pass    = 1'b1;
-        string numbers = "";
-
-        active = GAIN4_CHECK;
-        for (int i = 0; i < 2; i++) begin
-            cycle(vin[i], length[i]);
-            expected = step_output(vin[i], length[i], GAIN4, GAIN4_START, GAIN4_TAU);
-            judge(close(gain4_vod, expected, TOLERANCE), vin[i], gain4_vod, expected, pass, numbers);
-        end
-        report("gain4", pass, numbers);
+        check_readings("gain4", GAIN4_CHECK, 0.2, 300.5, -0.25, 1995.5);
     endtask
 
     // g4 raised late in amplify moves the target from gain 2 to gain 4

@@ -96,7 +96,9 @@ Xphi2bp     phi2b          drive2         vdd     vdd  sky130_fd_pr__pfet_01v8 w
 * gated phases, phi2f = phi2 and not g4, phi2r = phi2 and g4
 * Each is one gate on phi2's own drive nets, so its edges follow phi2's. The
 * series pair is twice the width of the phi2 buffer's device, into half its
-* load. g4 moves only while phi2 is low, so neither phase can glitch.
+* load. The latch moves g4 only while phi2 is low, so a change of setting
+* cannot cut a phase short. A clear by rst_n inside phi2 moves it there, ends
+* phi2r and starts phi2f mid-phase, and changes that sample (gain_switch).
 Xphi2fpa    phi2f          drive2b        stack2f vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 Xphi2fpb    stack2f        g4             vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 Xphi2fna    phi2f          drive2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58

@@ -10,8 +10,15 @@ PDK_ROOT ?= /opt/pdk
 LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK   ?= bg_ota
+DRAWN   := bg_core bg_sampler bg_clocks
 
-.PHONY: setup test check datasheet demo sim record-start margins noise-groups crossings gmid layout layout-block layout-png logic clean
+# Python runs from the virtual environment that tools/setup.sh makes, and so
+# do the benches that signoff starts with python3.
+VENV      := $(CURDIR)/build/venv
+PYTHON    := $(VENV)/bin/python3
+WITH_VENV := PATH=$(VENV)/bin:$$PATH
+
+.PHONY: setup test check datasheet demo sim record-start margins noise-groups crossings gmid layout $(DRAWN:%=layout-%) layout-block layout-png logic clean
 
 setup:
 	@bash tools/setup.sh
@@ -21,13 +28,13 @@ setup:
 # ----------------------------------------------------------------------------
 
 check: setup test layout logic
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
 	@echo "Open items, signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # measurement code and the model's own bench
 test: setup
-	python3 -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/tb_bg_stage model/bg_stage.sv model/tb_bg_stage.sv
 	vvp -n build/model/tb_bg_stage
@@ -36,8 +43,8 @@ test: setup
 # in REPORT and the noise diagnostic, for example
 # make datasheet LABEL=".ci/run on a clean clone of 1a2b3c4"
 REPORT ?= build/signoff
-datasheet:
-	python3 tools/datasheet.py --run $(REPORT)/balance_gain --core $(REPORT)/core \
+datasheet: setup
+	$(PYTHON) tools/datasheet.py --run $(REPORT)/balance_gain --core $(REPORT)/core \
 	  --noise build/noise-groups/ff_cold --label "$(LABEL)" --out doc
 
 # ----------------------------------------------------------------------------
@@ -45,23 +52,23 @@ datasheet:
 # ----------------------------------------------------------------------------
 
 # whole stage at typical, output at the end of each amplify phase
-demo: setup logic
-	signoff sim $(CONFIG) function --corner tt --out build/demo
+demo: setup layout logic
+	$(WITH_VENV) signoff sim $(CONFIG) function --corner tt --out build/demo
 
-sim: setup logic
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+sim: setup layout logic
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # 50 cycles from the plain operating point against the short start, at tt
-record-start: setup logic
-	signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
+record-start: setup layout logic
+	$(WITH_VENV) signoff sim $(CONFIG) plain_start --corner tt --out build/record-start
 
 # saturation margins of the output branches at Vod = -1, 0 and +1 V
-margins: setup logic
-	signoff sim $(CONFIG) margins --corner $(CORNER) --schematic --out build/margins/$(CORNER)
+margins: setup layout logic
+	$(WITH_VENV) signoff sim $(CONFIG) margins --corner $(CORNER) --schematic --out build/margins/$(CORNER)
 
 # amplify-phase noise by group of devices, at 85 C
-noise-groups: setup logic
-	signoff sim $(CONFIG) noise_groups --corner $(CORNER) --schematic --at temp=85 --out build/noise-groups/$(CORNER)
+noise-groups: setup layout logic
+	$(WITH_VENV) signoff sim $(CONFIG) noise_groups --corner $(CORNER) --schematic --at temp=85 --out build/noise-groups/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
@@ -76,19 +83,23 @@ CROSSING_BENCHES := switch clocks function settle gain loop cmloop cmloop_sampli
 crossings: setup layout logic
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	  xargs -P 8 -n 2 sh -c 'signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1 || true'
+	  xargs -P 8 -n 2 sh -c '$(WITH_VENV) signoff sim char/crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1 || true'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do grep -v '^Not a sign-off' build/crossings/$${bench}_$$corner.txt; done; done | tee build/crossings/summary.txt
 
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
-# Magic exits 0 even when it writes an empty GDS, so its log is read too.
-layout:
+# Each drawn cell has a top script, layout/CELL.tcl, that writes
+# build/layout/CELL.gds. Magic exits 0 even when it writes an empty GDS, so its
+# log is read too.
+layout: $(DRAWN:%=layout-%)
+
+$(DRAWN:%=layout-%): layout-%:
 	@mkdir -p build/layout
-	$(MAGIC) layout/bg_core.tcl > build/layout/bg_core.log 2>&1
-	@! grep -i 'failure\|error' build/layout/bg_core.log
-	@test -s build/layout/bg_core.gds
+	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1
+	@! grep -i 'failure\|error' build/layout/$*.log
+	@test -s build/layout/$*.gds
 
 # one block alone, for its own checks
 layout-block:
@@ -97,10 +108,10 @@ layout-block:
 	@! grep -i 'failure\|error' build/layout/$(BLOCK).log
 	@test -s build/layout/$(BLOCK).gds
 
-# the committed picture of the core, from its GDS
+# the committed pictures of the drawn cells, from their GDS
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py
+	@for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py $$cell || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Logic

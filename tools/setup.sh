@@ -3,19 +3,28 @@
 # setup.sh   install missing packages and check the kit
 # ----------------------------------------------------------------------------
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
 # Debian packages
 missing=()
 for tool in make patch stdbuf python3; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
+python3 -c 'import ensurepip, venv' >/dev/null 2>&1 || missing+=(python3-venv)
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
-  apt-get install -y -qq make patch coreutils python3
+  apt-get install -y -qq make patch coreutils python3 python3-venv
 fi
 
 # Python packages of the fit, its tests and the plots
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+# A Debian python3 refuses a system-wide pip install (PEP 668), so the
+# packages go into a virtual environment that every target runs under.
+venv=build/venv
+if [ ! -x "$venv/bin/python3" ]; then
+  rm -rf "$venv"
+  python3 -m venv "$venv"
+fi
+"$venv/bin/python3" -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # The kit and its tools come with the machine. A missing one fails here.
 for tool in ngspice magic netgen klayout openroad yosys iverilog vvp signoff; do

@@ -42,9 +42,11 @@ Xloadp   outp  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xloadn   outn  vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * summing nodes between sampler and core, where the headroom bench drives
-* the OTA input
+* the OTA input, with the load of their routes
 Vsump    ssump  sump  DC 0 AC 0
 Vsumn    ssumn  sumn  DC 0 AC 0
+.include route_loads.inc
+xsumming sump   sumn  vss bg_summing_routes
 
 * ----------------------------------------------------------------------------
 * Bench DC paths, acting below 1 kHz

@@ -13,6 +13,7 @@ clocks: phase timing at the gates of the whole stage
 .param vdd=1.8 setting4=0
 .include stage.inc
 .include short_start.inc
+.include routes.inc
 
 Vclk   clkin    0 PULSE({vdd} 0 1.999u 2n 2n 1.998u 4u)
 Vinp   srcp     0 1.15

@@ -7,6 +7,7 @@ current: supply current of the stage at 250 kS/s
 .include stage.inc
 .include short_start.inc
 .include gain2.inc
+.include routes.inc
 
 * full-scale samples of alternating sign
 Vclk   clkin 0 PULSE({vdd} 0 1.999u 2n 2n 1.998u 4u)

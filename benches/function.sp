@@ -12,3 +12,4 @@ set setting_gain = 2
 
 .include function.inc
 .include gain2.inc
+.include routes.inc

@@ -12,3 +12,4 @@ set setting_gain = 4
 
 .include function.inc
 .include gain4.inc
+.include routes.inc

@@ -5,6 +5,7 @@ gain: closed-loop gain from full-scale steps
 
 .param vdd=1.8
 .include steps.inc
+.include routes.inc
 
 .control
 save outp outn

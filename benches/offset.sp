@@ -7,6 +7,7 @@ offset: input-referred offset and gain errors of one mismatch sample
 .param mc_mm_switch=1
 .include stage.inc
 .include short_start.inc
+.include routes.inc
 
 * Three cycles of zero input, then +0.5 V sampled in the fourth cycle and
 * -0.5 V in the fifth at gain 2. The pin moves to gain 4 inside the fifth

@@ -13,6 +13,7 @@ plain_start: 50 cycles from the plain operating point against the short start
 .include stage.inc
 .include start.inc
 .include gain2.inc
+.include routes.inc
 
 Vclk   clkin 0 PULSE({vdd} 0 1.999u 2n 2n 1.998u 4u)
 Vinp   srcp  0 1.15

@@ -5,6 +5,7 @@ settle: settling of full-scale steps of both signs
 
 .param vdd=1.8
 .include steps.inc
+.include routes.inc
 
 .control
 save outp outn vdd xdut.phi2

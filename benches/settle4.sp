@@ -5,6 +5,7 @@ settle4: settling and gain error at gain 4 from steps of both signs
 
 .param vdd=1.8
 .include steps4.inc
+.include routes.inc
 
 .control
 save outp outn vdd xdut.phi2

@@ -7,6 +7,7 @@ settle_fast: settling of full-scale steps at 500 kS/s
 .include stage.inc
 .include short_start.inc
 .include gain2.inc
+.include routes.inc
 
 * 1 us phases, then a 20 us amplify phase for the final value. +0.5 V is
 * sampled in the second cycle and -0.5 V in the third.

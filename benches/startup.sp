@@ -7,6 +7,7 @@ startup: output common mode after 50 cycles from either rail
 .include stage.inc
 .include start.inc
 .include gain2.inc
+.include routes.inc
 
 Vclk   clkin 0 PULSE({vdd} 0 1.999u 2n 2n 1.998u 4u)
 Vinp   srcp  0 0.9

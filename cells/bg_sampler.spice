@@ -58,22 +58,4 @@ Xfeedback2_n  bf2n outn phi2f phi2fb vdd vss bg_gate
 Xreference2_p bf2p vcm  phi2r phi2rb vdd vss bg_gate
 Xreference2_n bf2n vcm  phi2r phi2rb vdd vss bg_gate
 
-* bottom-plate loads
-* Each 1 pF unit has about 30 fF of plate-to-substrate parasitic, which the
-* MIM model leaves out. Cs adds 4 fF of route, Cf1 4 fF and Cf2, which
-* reaches both the output and vcm gates, 6 fF.
-cw_bsp  bsp  vss 64f ; wire load
-cw_bf1p bf1p vss 34f ; wire load
-cw_bf2p bf2p vss 36f ; wire load
-cw_bsn  bsn  vss 64f ; wire load
-cw_bf1n bf1n vss 34f ; wire load
-cw_bf2n bf2n vss 36f ; wire load
-
-* summing-node loads
-* The top plates reach the input pair over about 80 um. These nets are ports,
-* but the load is placed here so that every bench that takes the sampler
-* carries it.
-cw_sump sump vss 8f ; wire load
-cw_sumn sumn vss 8f ; wire load
-
 .ends bg_sampler

@@ -38,12 +38,12 @@ Xline1_0n   line1_0        latch1         vss     vss  sky130_fd_pr__nfet_01v8 w
 Xline1_0p   line1_0        latch1         vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xline1_1n   line1_1        line1_0        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=9    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; most of the gap
 Xline1_1p   line1_1        line1_0        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline1_2n   line1_2        line1_1        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; lead of phi1e
-Xline1_2p   line1_2        line1_1        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline1_3n   line1_3        line1_2        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline1_3p   line1_3        line1_2        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline1_4n   line1_4        line1_3        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline1_4p   line1_4        line1_3        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline1_2n   line1_2        line1_1        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; lead of phi1e
+Xline1_2p   line1_2        line1_1        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline1_3n   line1_3        line1_2        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline1_3p   line1_3        line1_2        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline1_4n   line1_4        line1_3        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline1_4p   line1_4        line1_3        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * sharpen and split
 Xsharp1bn   sharp1b        line1_4        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -70,12 +70,12 @@ Xline2_0n   line2_0        latch2         vss     vss  sky130_fd_pr__nfet_01v8 w
 Xline2_0p   line2_0        latch2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xline2_1n   line2_1        line2_0        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=9    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; most of the gap
 Xline2_1p   line2_1        line2_0        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline2_2n   line2_2        line2_1        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; matches phase 1
-Xline2_2p   line2_2        line2_1        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline2_3n   line2_3        line2_2        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline2_3p   line2_3        line2_2        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline2_4n   line2_4        line2_3        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xline2_4p   line2_4        line2_3        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline2_2n   line2_2        line2_1        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; matches phase 1
+Xline2_2p   line2_2        line2_1        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline2_3n   line2_3        line2_2        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline2_3p   line2_3        line2_2        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline2_4n   line2_4        line2_3        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xline2_4p   line2_4        line2_3        vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * sharpen and split
 Xsharp2bn   sharp2b        line2_4        vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -94,11 +94,13 @@ Xphi2bn     phi2b          drive2         vss     vss  sky130_fd_pr__nfet_01v8 w
 Xphi2bp     phi2b          drive2         vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 
 * gated phases, phi2f = phi2 and not g4, phi2r = phi2 and g4
-* Each is one gate on phi2's own drive nets, so its edges follow phi2's. The
-* series pair is twice the width of the phi2 buffer's device, into half its
-* load. The latch moves g4 only while phi2 is low, so a change of setting
-* cannot cut a phase short. A clear by rst_n inside phi2 moves it there, ends
-* phi2r and starts phi2f mid-phase, and changes that sample (gain_switch).
+* Each is one gate on phi2's own drive nets, so its edges follow phi2's. Each
+* drives at half the strength of its phi2 buffer into about half its load: a
+* series pair of equal devices drives as one of half their width (two 2.6 um
+* pfets as one 1.3 um), and each parallel device is half the buffer's width.
+* The latch moves g4 only while phi2 is low, so a change of setting cannot
+* cut a phase short. A clear by rst_n inside phi2 moves it there, ends phi2r
+* and starts phi2f mid-phase, and changes that sample (gain_switch).
 Xphi2fpa    phi2f          drive2b        stack2f vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 Xphi2fpb    stack2f        g4             vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.6  l=0.18 ad=0.754  as=0.754  pd=5.78  ps=5.78
 Xphi2fna    phi2f          drive2b        vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
@@ -135,42 +137,5 @@ Xphi1en     phi1e          drive1eb       vss     vss  sky130_fd_pr__nfet_01v8 w
 Xphi1ep     phi1e          drive1eb       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.18 ad=0.348  as=0.348  pd=2.98  ps=2.98
 Xphi1ebn    phi1eb         drive1e        vss     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 Xphi1ebp    phi1eb         drive1e        vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.18 ad=0.348  as=0.348  pd=2.98  ps=2.98
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cw_clkb            clkb           vss  3f ; wire load
-cw_clk_buffered    clk_buffered   vss  3f ; wire load
-cw_latch1          latch1         vss  2f ; wire load
-cw_stack1          stack1         vss  2f ; wire load
-cw_latch2          latch2         vss  2f ; wire load
-cw_stack2          stack2         vss  2f ; wire load
-cw_line1_0         line1_0        vss  2f ; wire load
-cw_line1_1         line1_1        vss  3f ; wire load
-cw_line1_2         line1_2        vss  2f ; wire load
-cw_line1_3         line1_3        vss  2f ; wire load
-cw_line1_4         line1_4        vss  2f ; wire load
-cw_sharp1b         sharp1b        vss  2f ; wire load
-cw_sharp1          sharp1         vss  2f ; wire load
-cw_drive1b         drive1b        vss  2f ; wire load
-cw_drive1          drive1         vss  2f ; wire load
-cw_line2_0         line2_0        vss  2f ; wire load
-cw_line2_1         line2_1        vss  2f ; wire load
-cw_line2_2         line2_2        vss  2f ; wire load
-cw_line2_3         line2_3        vss  2f ; wire load
-cw_line2_4         line2_4        vss  2f ; wire load
-cw_sharp2b         sharp2b        vss  2f ; wire load
-cw_sharp2          sharp2         vss  2f ; wire load
-cw_drive2b         drive2b        vss  3f ; wire load
-cw_drive2          drive2         vss  3f ; wire load
-cw_stack2f         stack2f        vss  2f ; wire load
-cw_stack2fb        stack2fb       vss  2f ; wire load
-cw_stack2r         stack2r        vss  2f ; wire load
-cw_stack2rb        stack2rb       vss  2f ; wire load
-cw_early1          early1         vss  2f ; wire load
-cw_drive1eb        drive1eb       vss  2f ; wire load
-cw_stack1e         stack1e        vss  2f ; wire load
-cw_drive1e         drive1e        vss  2f ; wire load
 
 .ends bg_clocks

@@ -10,10 +10,15 @@
 
 * The kit's gate channel noise at zero drain-source voltage is about 83% of
 * kT/C in power, so the sampled part is taken no lower than the analytic kT/C
-* of the four units of each side as the netlist gives them, kT/(Cs + Cf1 +
-* Cf2) for each side. The summing-node parasitic would add a few percent more
-* and is left out.
+* of the four units of each side, kT/(Cs + Cf1 + Cf2) for each side. The
+* summing-node parasitic would add a few percent more and is left out.
 *
+* An extraction renumbers the units, so the deck lists every capacitor as
+* simulated and the bench's post script, benches/ktc_floor.py, finds the units
+* by their nets in the simulated netlist. It takes the MIM devices alone,
+* without the overlap capacitors that Magic puts beside them, and prints the
+* floor vsample_ktc_uv and the total vn_uv.
+
 * The deck sets the variable setting_gain, and at gain 4 also alterparam
 * gain4 = 1 and reset, in a control block ahead of this one.
 
@@ -55,17 +60,9 @@ end
 noise v(sampled) vnref dec 20 1k 10g
 let vsample_uv = 1e6*onoise_total
 
-* analytic floor of the sampled part
-let kt = 1.380649e-23*($temp + 273.15)
-let side_p = @c.xsampler.xcs1_p.c1[capacitance] + @c.xsampler.xcs2_p.c1[capacitance]
-let side_p = side_p + @c.xsampler.xcf1_p.c1[capacitance] + @c.xsampler.xcf2_p.c1[capacitance]
-let side_n = @c.xsampler.xcs1_n.c1[capacitance] + @c.xsampler.xcs2_n.c1[capacitance]
-let side_n = side_n + @c.xsampler.xcf1_n.c1[capacitance] + @c.xsampler.xcf2_n.c1[capacitance]
-let vsample_ktc_uv = 1e6*sqrt(kt*(1/side_p + 1/side_n))
-compose sampled_parts values $&vsample_uv $&vsample_ktc_uv
-let vsampled_uv = vecmax(sampled_parts)
+* listing of the units for the floor
+show c : capacitance
 
 let vamplify_uv = $vamplify_uv
-let vn_uv = sqrt(vsampled_uv^2 + vamplify_uv^2)
-print vsample_uv vsample_ktc_uv vamplify_uv vn_uv
+print vsample_uv vamplify_uv
 .endc

@@ -123,32 +123,39 @@ wrdata {data} vod
 
 def stage_deck(corner, setting, title, levels, period, data):
     body = "\n".join([f".include {BENCHES / 'stage.inc'}", f".include {BENCHES / 'short_start.inc'}",
-                      f".include {BENCHES / setting.pins}", clock_and_inputs(levels, period)])
+                      f".include {BENCHES / setting.pins}", f".include {BENCHES / 'routes.inc'}",
+                      clock_and_inputs(levels, period)])
     return deck(corner, title, body + recorded_transient(len(levels) * period, data))
 
 
 def step_deck(corner, setting, data):
     return deck(corner, f"model fit: full-scale steps of the stage at gain {setting.gain}",
-                f".include {BENCHES / setting.steps}" + recorded_transient(44.1e-6, data))
+                f".include {BENCHES / setting.steps}\n.include {BENCHES / 'routes.inc'}"
+                + recorded_transient(44.1e-6, data))
 
 
 def headroom_deck(corner):
     return deck(corner, "model fit: OTA gain against output level", f".include {BENCHES / 'headroom.inc'}")
 
 
-def capacitor_deck(corner, devices, gain):
-    """Sampler units and input gates as the simulator evaluates them at the corner and gain."""
+def capacitor_deck(corner, devices, units, gain):
+    """Sampler units and input gates as the simulator evaluates them at the corner and gain.
+
+    units lists the MIM instances of the sampler found by their nets, and
+    unit k is printed as unit{k}_f.
+    """
     gates = " + ".join(f"@m.xcore.{instance}.m{model}[cgg]" for instance, model in devices)
-    units = "\n".join(f"let {unit}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]" for unit in fit.SAMPLER_UNITS)
+    values = "\n".join(f"let unit{index}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]"
+                       for index, unit in enumerate(units))
     setting = "alterparam gain4 = 1\nreset\n" if gain == 4 else ""
     return deck(corner, f"model fit: capacitors at the summing node, gain {gain}", f"""
 .include {BENCHES / 'amplify.inc'}
 xcore sump sumn outp outn outp outn vcm iref phi1 phi1b phi2 phi2b vdd vss bg_core
 .control
 {setting}op
-{units}
+{values}
 let gates_f = 1e15*({gates})
-print {" ".join(f"{unit}_f" for unit in fit.SAMPLER_UNITS)} gates_f
+print {" ".join(f"unit{index}_f" for index in range(len(units)))} gates_f
 .endc
 """)
 
@@ -249,18 +256,22 @@ def main(arguments):
     corner = Corner(os.environ)
     try:
         netlist = corner.netlist.read_text()
+        route_loads = (BENCHES / "route_loads.inc").read_text()
     except OSError as error:
         raise fit.FitError(f"the netlist can't be read: {error}") from None
     core = fit.subcircuit(netlist, "bg_core")
+    sampler = fit.subcircuit(netlist, "bg_sampler")
     devices = fit.gate_devices(core)
     if not devices:
         raise fit.FitError("no transistor of bg_core has its gate on sump")
+    units, beside = fit.sampler_units(sampler)
+    instances = [name for found in units.values() for name in found]
     levels = [setting.scale * level for level in LEVELS]
     report = {}
 
     # transistor decks, all at once
     decks = {"headroom":   headroom_deck(corner),
-             "capacitors": capacitor_deck(corner, devices, setting.gain),
+             "capacitors": capacitor_deck(corner, devices, instances, setting.gain),
              "step":       step_deck(corner, setting, "step.txt"),
              "zero":       stage_deck(corner, setting, "model fit: stage with zero input", [0.0] * 3,
                                       SLOW_PERIOD, "zero.txt")}
@@ -279,12 +290,19 @@ def main(arguments):
 
     # feedback factor and noise from the capacitors
     log = logs["capacitors"]
-    units = {unit: fit.read_values(log, f"{unit}_f")[0] * 1e-15 for unit in fit.SAMPLER_UNITS}
-    sampling, feedback_cap = fit.split_units(units, setting.gain)
+    simulated = {name: fit.read_values(log, f"unit{index}_f")[0] * 1e-15 for index, name in enumerate(instances)}
+    groups = fit.group_capacitance(units, beside, simulated)
+    sampling, feedback_cap = fit.split_units(groups, setting.gain)
     gates = fit.read_values(log, "gates_f")[0] * 1e-15
+
+    # The sampler's capacitors to its bottom plates are counted with the units,
+    # and the summing-node route load lies in the benches' own include.
+    plates = set(fit.SIDES["p"][1].values())
     own, cross, pair, fixed = fit.summing_node_capacitors(core)
-    _, _, _, sampler_fixed = fit.summing_node_capacitors(fit.subcircuit(netlist, "bg_sampler"))
-    fixed += sampler_fixed + gates
+    sampler_own, sampler_cross, sampler_pair, sampler_fixed = fit.summing_node_capacitors(sampler, skip=plates)
+    own, cross, pair = own + sampler_own, cross + sampler_cross, pair + sampler_pair
+    routes = fit.subcircuit(route_loads, "bg_summing_routes")
+    fixed += sampler_fixed + fit.summing_node_capacitors(routes)[3] + gates
     gain_ideal, beta = fit.feedback(sampling, feedback_cap, own, cross, pair, fixed)
     summing_total = sampling + feedback_cap + own + cross + 2 * pair + fixed
     noise_rms = fit.sampled_noise_rms(sampling, feedback_cap, summing_total, corner.temp + 273.15)

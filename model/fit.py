@@ -176,11 +176,22 @@ def subcircuit(netlist, name):
     return re.sub(r"\n\+", " ", found[1]).splitlines()[1:]
 
 
+def capacitor_value(words):
+    """Value in farads of a capacitor line split into words."""
+    value = words[3].split("=")[-1] if len(words) > 3 else ""
+    if not re.fullmatch(NUMBER + r"[fpn]?", value, re.I):
+        raise FitError(f"can't read the value of capacitor {words[0]}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}.get(value[-1].lower(), 1.0)
+    return float(value.rstrip("fFpPnN")) * scale
+
+
 def summing_node_capacitors(lines, node="sump", output="outp", other="outn", sense="sensep", other_sense="sensen",
-                            other_node="sumn"):
+                            other_node="sumn", skip=()):
     """Capacitance from one summing node to its own output, to the other output, and to the rest.
 
-    Returns (to_output, to_other_output, to_other_summing_node, to_fixed).
+    Capacitors to a net in skip are left out, since they are counted with a
+    sampler unit. Returns (to_output, to_other_output, to_other_summing_node,
+    to_fixed).
     """
     joined = {output: "own", sense: "own", other: "cross", other_sense: "cross", other_node: "pair"}
     totals = {"own": 0.0, "cross": 0.0, "pair": 0.0, "fixed": 0.0}
@@ -192,11 +203,9 @@ def summing_node_capacitors(lines, node="sump", output="outp", other="outn", sen
         if node not in ends or ends[0] == ends[1]:
             continue
         far = ends[1] if ends[0] == node else ends[0]
-        value = words[3].split("=")[-1]
-        if not re.fullmatch(NUMBER + r"[fpn]?", value, re.I):
-            raise FitError(f"can't read the value of capacitor {words[0]}")
-        scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}.get(value[-1].lower(), 1.0)
-        totals[joined.get(far, "fixed")] += float(value.rstrip("fFpPnN")) * scale
+        if far in skip:
+            continue
+        totals[joined.get(far, "fixed")] += capacitor_value(words)
     return totals["own"], totals["cross"], totals["pair"], totals["fixed"]
 
 
@@ -211,24 +220,104 @@ def gate_devices(lines, node="sump"):
     return found
 
 
-# Units of one side of the sampler, and those in the feedback at each gain
-SAMPLER_UNITS  = ("xcs1_p", "xcs2_p", "xcf1_p", "xcf2_p")
-FEEDBACK_UNITS = {2: ("xcf1_p", "xcf2_p"), 4: ("xcf1_p",)}
+# ----------------------------------------------------------------------------
+# Sampler units by their nets
+# ----------------------------------------------------------------------------
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# summing node and bottom plate of each group, by side
+SIDES = {
+    "p": ("sump", {"cs": "bsp", "cf1": "bf1p", "cf2": "bf2p"}),
+    "n": ("sumn", {"cs": "bsn", "cf1": "bf1n", "cf2": "bf2n"}),
+}
+
+# groups in the feedback at each gain
+FEEDBACK_GROUPS = {2: ("cf1", "cf2"), 4: ("cf1",)}
 
 
-def split_units(units, gain):
-    """Sampling and feedback capacitance of one side at a gain, from the value of each unit.
+def sampler_units(lines, side="p"):
+    """MIM instances of each group of one side, and the plain capacitance beside them.
+
+    A group is every MIM device between the summing node and the group's
+    bottom plate, in either order. Returns ({group: [instance]}, {group:
+    farads}), the second from the plain capacitors between the same two nets.
+    """
+    if side not in SIDES:
+        raise FitError(f"the sampler has no side {side}")
+    node, plates = SIDES[side]
+    groups = {plate: group for group, plate in plates.items()}
+    devices = {group: [] for group in plates}
+    beside = dict.fromkeys(plates, 0.0)
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or node not in (words[1].lower(), words[2].lower()):
+            continue
+        name = words[0].lower()
+        ends = [words[1].lower(), words[2].lower()]
+        far = ends[1] if ends[0] == node else ends[0]
+        if name.startswith("x") and any(word.lower() == MIM_MODEL for word in words[3:]):
+            if far not in groups:
+                raise FitError(f"MIM device {name} joins {node} to {far}, which is no bottom plate")
+            # ngspice can drop m on a subcircuit, so a multiplied unit is refused
+            multiplier = [word.split("=")[1] for word in words[4:] if word.lower().startswith("m=")]
+            if multiplier and float(multiplier[0]) != 1:
+                raise FitError(f"MIM device {name} carries m={multiplier[0]}")
+            devices[groups[far]].append(name)
+        elif name.startswith("c") and far in groups:
+            beside[groups[far]] += capacitor_value(words)
+    empty = [group for group, found in devices.items() if not found]
+    if empty:
+        raise FitError(f"no MIM device between {node} and {plates[empty[0]]}")
+    return devices, beside
+
+
+def group_capacitance(devices, beside, values):
+    """Capacitance of each group: its devices as simulated, with what lies beside them."""
+    missing = [name for found in devices.values() for name in found if name not in values]
+    if missing:
+        raise FitError(f"no simulated capacitance of MIM device {missing[0]}")
+    return {group: sum(values[name] for name in found) + beside[group] for group, found in devices.items()}
+
+
+def split_units(groups, gain):
+    """Sampling and feedback capacitance of one side at a gain, from the capacitance of each group.
 
     At gain 4 the second feedback unit goes to vcm in amplify, so it joins
     the sampling side.
     """
-    if gain not in FEEDBACK_UNITS:
+    if gain not in FEEDBACK_GROUPS:
         raise FitError(f"the sampler has no setting for a gain of {gain}")
-    missing = [name for name in SAMPLER_UNITS if name not in units]
+    missing = [group for group in SIDES["p"][1] if group not in groups]
     if missing:
-        raise FitError(f"no capacitance of sampler unit {missing[0]}")
-    sampling = sum(units[name] for name in SAMPLER_UNITS if name not in FEEDBACK_UNITS[gain])
-    return sampling, sum(units[name] for name in FEEDBACK_UNITS[gain])
+        raise FitError(f"no capacitance of sampler group {missing[0]}")
+    sampling = sum(value for group, value in groups.items() if group not in FEEDBACK_GROUPS[gain])
+    return sampling, sum(groups[group] for group in FEEDBACK_GROUPS[gain])
+
+
+def listed_capacitors(log, prefix="c.xsampler."):
+    """Capacitance of each MIM instance under prefix, from ngspice's 'show c : capacitance'.
+
+    The listing comes in blocks of columns, a 'device' line of names over a
+    'capacitance' line of values. The capacitor c1 inside a MIM instance is
+    keyed by that instance, so c.xsampler.x3.c1 gives x3.
+    """
+    values, names = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = words[1:]
+        elif words[:1] == ["capacitance"] and names is not None:
+            if len(words) - 1 != len(names):
+                raise FitError("a capacitance line of the device listing does not match its names")
+            for name, word in zip(names, words[1:]):
+                name = name.lower()
+                if name.startswith(prefix) and name.endswith(".c1"):
+                    values[name[len(prefix):-3]] = finite_numbers([word], f"capacitance of {name}")[0]
+            names = None
+    if not values:
+        raise FitError(f"the log lists no capacitor under {prefix}")
+    return values
 
 
 def feedback(sampling, feedback_cap, to_output, to_other_output, to_other_summing_node, to_fixed):

@@ -403,27 +403,108 @@ def test_sampled_noise_scales_with_temperature():
 
 
 # ----------------------------------------------------------------------------
-# Sampler units at each gain
+# Sampler units by their nets
 # ----------------------------------------------------------------------------
 
-# unequal units, so that each sum shows which units it took
-UNITS = {"xcs1_p": 1.00e-12, "xcs2_p": 1.01e-12, "xcf1_p": 1.02e-12, "xcf2_p": 1.03e-12}
+# unequal groups, so that each sum shows which groups it took
+GROUPS = {"cs": 2.00e-12, "cf1": 1.02e-12, "cf2": 1.03e-12}
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return fit.subcircuit((CASES / "sampler_extracted.spice").read_text(), "bg_sampler")
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    return fit.subcircuit((Path(__file__).resolve().parent.parent / "cells/bg_sampler.spice").read_text(),
+                          "bg_sampler")
+
+
+def test_units_of_extraction_by_their_nets(extracted):
+    devices, beside = fit.sampler_units(extracted)
+    assert devices == {"cs": ["x36", "x41"], "cf1": ["x9"], "cf2": ["x15"]}
+    assert beside["cs"]  == pytest.approx(88.6e-15, rel=1e-12)
+    assert beside["cf1"] == pytest.approx(44.3e-15, rel=1e-12)
+    assert beside["cf2"] == pytest.approx(44.4e-15, rel=1e-12)
+
+
+def test_units_of_extraction_other_side(extracted):
+    # x37 has its bottom plate first, and Cw11 lies beside it in reverse order
+    devices, beside = fit.sampler_units(extracted, "n")
+    assert devices == {"cs": ["x5", "x11"], "cf1": ["x28"], "cf2": ["x37"]}
+    assert beside == {"cs": pytest.approx(88.6e-15), "cf1": pytest.approx(44.3e-15),
+                      "cf2": pytest.approx(44.3e-15)}
+
+
+def test_units_of_schematic_by_their_nets(schematic):
+    devices, beside = fit.sampler_units(schematic)
+    assert devices == {"cs": ["xcs1_p", "xcs2_p"], "cf1": ["xcf1_p"], "cf2": ["xcf2_p"]}
+    assert beside == {"cs": 0.0, "cf1": 0.0, "cf2": 0.0}
+
+
+def test_summing_node_leaves_out_the_plates(extracted):
+    plates = set(fit.SIDES["p"][1].values())
+    own, cross, pair, fixed = fit.summing_node_capacitors(extracted, skip=plates)
+    assert own   == pytest.approx(0.02e-15, rel=1e-12)
+    assert (cross, pair) == (0.0, 0.0)
+    assert fixed == pytest.approx(14.3e-15, rel=1e-12)
+
+
+def test_overlap_counted_with_its_unit_keeps_beta(extracted):
+    # Each unit and its overlap make 1044.3 fF or 1044.4 fF. Counted as load
+    # to ground, the 177.3 fF of overlap would put beta 4.4% low.
+    devices, beside = fit.sampler_units(extracted)
+    values = dict.fromkeys([name for found in devices.values() for name in found], 1000e-15)
+    groups = fit.group_capacitance(devices, beside, values)
+    assert groups == {"cs": pytest.approx(2088.6e-15), "cf1": pytest.approx(1044.3e-15),
+                      "cf2": pytest.approx(1044.4e-15)}
+    plates = set(fit.SIDES["p"][1].values())
+    gain_ideal, beta = fit.feedback(*fit.split_units(groups, 2), *fit.summing_node_capacitors(extracted, skip=plates))
+    assert gain_ideal == pytest.approx(4177.3 / 2088.72, rel=1e-9)
+    assert beta       == pytest.approx(2088.72 / 4191.62, rel=1e-9)
+    _, beta_as_load = fit.feedback(2000e-15, 2000e-15, *fit.summing_node_capacitors(extracted))
+    assert beta_as_load == pytest.approx(2000.02 / 4191.62, rel=1e-9)
+    assert beta / beta_as_load - 1 == pytest.approx(0.044, abs=0.001)
+
+
+def test_unit_on_unknown_plate():
+    with pytest.raises(fit.FitError, match="x7 joins sump to bxp"):
+        fit.sampler_units(["X7 sump bxp sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21"])
+
+
+def test_group_without_unit(extracted):
+    lines = [line for line in extracted if not line.startswith("X15 ")]
+    with pytest.raises(fit.FitError, match="no MIM device between sump and bf2p"):
+        fit.sampler_units(lines)
+
+
+def test_multiplied_unit_refused():
+    lines = ["X1 sump bsp sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21 m=2"]
+    with pytest.raises(fit.FitError, match="x1 carries m=2"):
+        fit.sampler_units(lines)
+
+
+def test_unit_without_simulated_value(extracted):
+    devices, beside = fit.sampler_units(extracted)
+    with pytest.raises(fit.FitError, match="MIM device x41"):
+        fit.group_capacitance(devices, beside, {"x36": 1e-12, "x9": 1e-12, "x15": 1e-12})
 
 
 @pytest.mark.parametrize("gain, sampling, feedback_cap", [
-    (2, 2.01e-12, 2.05e-12),
-    (4, 3.04e-12, 1.02e-12),
+    (2, 2.00e-12, 2.05e-12),
+    (4, 3.03e-12, 1.02e-12),
 ])
 def test_split_units(gain, sampling, feedback_cap):
-    found_sampling, found_feedback = fit.split_units(UNITS, gain)
+    found_sampling, found_feedback = fit.split_units(GROUPS, gain)
     assert found_sampling == pytest.approx(sampling,     rel=1e-12)
     assert found_feedback == pytest.approx(feedback_cap, rel=1e-12)
 
 
 @pytest.mark.parametrize("gain, beta", [(2, 0.5), (4, 0.25)])
 def test_equal_units_give_nominal_gain(gain, beta):
-    units = dict.fromkeys(fit.SAMPLER_UNITS, 1e-12)
-    gain_ideal, found = fit.feedback(*fit.split_units(units, gain), 0, 0, 0, 0)
+    groups = {"cs": 2e-12, "cf1": 1e-12, "cf2": 1e-12}
+    gain_ideal, found = fit.feedback(*fit.split_units(groups, gain), 0, 0, 0, 0)
     assert (gain_ideal, found) == (pytest.approx(gain), pytest.approx(beta))
 
 
@@ -440,15 +521,41 @@ def test_sampled_noise_gain4_by_hand():
     assert fit.sampled_noise_rms(3 * FEEDBACK, FEEDBACK, 421.1e-15, 300.15) == pytest.approx(147.69e-6, rel=1e-4)
 
 
-def test_split_units_missing_unit():
-    units = {name: value for name, value in UNITS.items() if name != "xcf2_p"}
-    with pytest.raises(fit.FitError, match="sampler unit xcf2_p"):
-        fit.split_units(units, 2)
+def test_split_units_missing_group():
+    groups = {name: value for name, value in GROUPS.items() if name != "cf2"}
+    with pytest.raises(fit.FitError, match="sampler group cf2"):
+        fit.split_units(groups, 2)
 
 
 def test_split_units_unknown_gain():
     with pytest.raises(fit.FitError, match="gain of 8"):
-        fit.split_units(UNITS, 8)
+        fit.split_units(GROUPS, 8)
+
+
+SHOW = """
+ Capacitor: Fixed capacitor
+     device       c.xsampler.cw12      c.xsampler.x4.c1      c.xsampler.x3.c1
+      model                     C                     C                     C
+capacitance              4.39e-14                 2e-13           9.86568e-13
+
+     device      c.xcore.x7.c1
+      model                     C
+capacitance              1.5e-13
+"""
+
+
+def test_listed_capacitors_keys_units_by_instance():
+    assert fit.listed_capacitors(SHOW) == {"x4": pytest.approx(2e-13), "x3": pytest.approx(9.86568e-13)}
+
+
+@pytest.mark.parametrize("log, message", [
+    (SHOW.replace("9.86568e-13", ""),     "does not match its names"),
+    (SHOW.replace("9.86568e-13", "nan"),  "not finite"),
+    ("vn_uv = 1.2\n",                     "lists no capacitor"),
+])
+def test_listed_capacitors_garbled(log, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.listed_capacitors(log)
 
 
 # ----------------------------------------------------------------------------
@@ -578,23 +685,25 @@ def included(text):
 @pytest.mark.parametrize("gain", [2, 4])
 def test_stage_deck_holds_the_pin_after_the_start(corner, gain):
     text = bench.stage_deck(corner, bench.SETTINGS[gain], "title", [0.0] * 3, bench.SLOW_PERIOD, "zero.txt")
-    assert included(text)[2:] == ["stage.inc", "short_start.inc", f"gain{gain}.inc"]
+    assert included(text)[2:] == ["stage.inc", "short_start.inc", f"gain{gain}.inc", "routes.inc"]
 
 
 @pytest.mark.parametrize("gain, steps", [(2, "steps.inc"), (4, "steps4.inc")])
 def test_step_deck_of_each_gain(corner, gain, steps):
-    assert included(bench.step_deck(corner, bench.SETTINGS[gain], "step.txt"))[2:] == [steps]
+    assert included(bench.step_deck(corner, bench.SETTINGS[gain], "step.txt"))[2:] == [steps, "routes.inc"]
 
 
 def test_capacitor_deck_sets_gain4_before_op(corner):
     devices = [("xmin1a", "sky130_fd_pr__nfet_01v8")]
-    plain = bench.capacitor_deck(corner, devices, 2).splitlines()
-    lines = bench.capacitor_deck(corner, devices, 4).splitlines()
+    units = ["x36", "x41", "x9", "x15"]
+    plain = bench.capacitor_deck(corner, devices, units, 2).splitlines()
+    lines = bench.capacitor_deck(corner, devices, units, 4).splitlines()
     assert not any("alterparam" in line for line in plain)
     start = lines.index(".control")
     assert lines[start + 1:start + 4] == ["alterparam gain4 = 1", "reset", "op"]
-    for unit in fit.SAMPLER_UNITS:
-        assert f"let {unit}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]" in lines
+    for index, unit in enumerate(units):
+        assert f"let unit{index}_f = 1e15*@c.xsampler.{unit}.c1[capacitance]" in lines
+    assert "print unit0_f unit1_f unit2_f unit3_f gates_f" in lines
 
 
 def test_gain4_levels_within_quarter_volt():

@@ -27,71 +27,69 @@ ff_caphigh_cold    ff       1.9 V   -20 C   high
 2. Run
 ======
 
-``make crossings`` builds the layout, then runs with ``signoff sim`` the bench
-of every row that holds at every corner (switch, clocks, function, settle,
-gain, loop, cmloop, cmloop_sampling, headroom, noise, startup and
-settle_fast) at each crossing, and writes build/crossings/summary.txt. The
-core is simulated from its extraction, the sampler and the clock generator
-from their schematics. The offset, current and op benches were not run,
-since their rows hold at the typical corner alone. The target is outside CI,
-and one run took about 2.5 minutes on 8 cores before the gain-4 benches
-(function4, settle4, loop4, noise4 and gain_switch) joined its list. Those
-have not been run at the crossings, and the sampler and the clock generator
-have changed for the gain-4 setting since the run of section 3.
+``make crossings`` builds the layouts and the latch's routed netlist, then
+runs with ``signoff sim`` the bench of every row that holds at every corner
+(switch, clocks, function, settle, gain, loop, cmloop, cmloop_sampling,
+headroom, noise, startup, settle_fast, function4, settle4, loop4, noise4 and
+gain_switch) at each crossing, and writes build/crossings/summary.txt. The
+core, the sampler and the clock generator are simulated from their
+extractions and the latch from its routed netlist, as in ``make check``. The
+offset, current and op benches were not run, since their rows hold at the
+typical corner alone, and neither were the model benches. The target is
+outside CI, and one run at dd6e352 took 9.5 minutes on 8 cores.
 
 3. Results
 ==========
 
-The table gives the worst figure of each row at each crossing, from one run
-of ``make crossings`` at 2fc4e53, on the extracted core with the sampler and
-the clock generator as schematics. The core has not changed since, and
-the one later change to the layout scripts gives the same extracted
-netlist. The sampler now has four 1 pF units a side in place of two 2 pF
-units, and the clock generator the gated phases of the gain-4 setting. A row with two figures
-(both steps, both gaps, both rails) shows the worse one.
+The table gives the worst figure of each row at each crossing, from that run
+at dd6e352. A row with two figures (both steps, both gaps, both rails, both
+settings) shows the worse one. start_state at ss_1v9_cold and
+ff_caphigh_cold printed 0.0036 mV and 0.029 mV, which signoff took for
+figures that lack their unit prefix, so the bench now lists the figure as
+printed. Its values are given from the bench's own output.
 
 ==========================  ======================  ============  =============  ===========  ============
 Row                         Limit                   ff 1.7 V hot  ss 1.9 V cold  ss caps low  ff caps high
 ==========================  ======================  ============  =============  ===========  ============
 switch_resistance           <= 10 kOhm              3.30          4.37           5.45         2.48
-clock_gap                   >= 5, <= 30 ns          12.5          11.1           18.4         8.4
-clock_lead                  >= 3, <= 10 ns          5.8           4.9            7.3          4.1
-clock_edge                  <= 2 ns                 0.28          0.28           0.34         0.23
-output_hold                 >= 5 ns                 27.7          25.3           37.1         19.4
-function                    <= 4 mV                 0.70          0.31           0.54         0.48
-settling                    <= 0.1 %                0.00089       0.00004        0.00007      0.00025
-gain_error                  <= 0.3 %                0.068         0.032          0.051        0.048
-phase_margin                >= 60 deg               80.7          81.0           81.6         80.6
-cm_phase_margin             >= 45 deg               88.6          89.1           89.6         88.5
-cm_phase_margin_sampling    >= 45 deg               85.1          86.0           85.4         85.6
-gain_end                    >= 61 dB                58.8 (miss)   76.2           62.5         73.6
-noise, at 85 C              <= 150 uVrms            123.9         110.1          126.6        109.0
-cm_startup                  <= 30 mV                2.76          4.21           3.02         3.82
-start_state                 <= 2 mV                 0.21          0.19           0.29         0.21
-settling_500k (stretch)     <= 0.1 %                0.049         0.139 (miss)   0.071        0.127 (miss)
+clock_gap                   >= 5, <= 30 ns          13.6          12.3           23.4         9.2
+clock_lead                  >= 3, <= 10 ns          6.1           5.4            7.9          4.5
+clock_edge                  <= 2 ns                 0.64          0.67           0.79         0.53
+output_hold                 >= 5 ns                 32.9          30.0           44.3         22.7
+function                    <= 4 mV                 0.68          0.31           0.48         0.42
+settling                    <= 0.1 %                0.00047       0.0011         0.0014       0.0011
+gain_error                  <= 0.3 %                0.067         0.031          0.049        0.042
+phase_margin                >= 60 deg               81.4          81.7           82.9         81.0
+cm_phase_margin             >= 45 deg               88.6          89.0           89.4         88.4
+cm_phase_margin_sampling    >= 45 deg               85.2          86.1           85.5         85.7
+gain_end                    >= 61 dB                57.8 (miss)   77.7           62.8         74.7
+noise, at 85 C              <= 150 uVrms            121.6         108.3          123.2        107.5
+cm_startup                  <= 30 mV                3.46          4.52           4.15         4.29
+start_state                 <= 2 mV                 0.25          0.0036         0.67         0.029
+settling_500k (stretch)     <= 0.1 %                0.078         0.219 (miss)   0.113 (miss) 0.198 (miss)
+gain4_function              <= 4 mV                 1.34          0.61           0.96         0.88
+gain4_settling              <= 0.1 %                0.0020        0.0024         0.0037       0.0023
+gain4_gain_error            <= 0.3 %                0.131         0.058          0.093        0.085
+gain4_phase_margin          >= 60 deg               84.8          85.0           85.5         84.7
+gain4_noise, at 85 C        <= 150 uVrms            96.2          85.9           96.9         85.5
+gain_switch                 <= 4 mV                 1.34          0.66           0.96         0.88
 ==========================  ======================  ============  =============  ===========  ============
 
 4. Misses
 =========
 
-The OTA gain at the ends of the swing reads 58.8 dB at ff, 1.7 V and 85 C,
+The OTA gain at the ends of the swing reads 57.8 dB at ff, 1.7 V and 85 C,
 against the project's 61 dB. The supply leaves the PMOS source and cascode
 0.3 V at 1.4 V out, as at ss_hot, and their saturation margins are much the
-same there (58 mV and 68 mV, make margins on the schematic at that corner),
-but the fast devices' output resistance is lower, so the gain starts 2.8 dB
-lower at mid-scale (75.1 dB) and falls by 15 to 16 dB toward the ends at
-both corners. Wider source units (28/4)
-gave 59.6 dB on the schematic, which does not close the gap. The case stays
-listed in signoff/pending. The gain row of the specification holds there
-with 0.068%, since it integrates the gain over the swing.
+same there (57 mV and 66 mV, ``signoff sim char/crossings.toml margins
+--corner ff_1v7_hot --schematic``), but the fast devices' output resistance
+is lower, so the gain falls from 76.8 dB at mid-scale to 57.8 dB at the
+ends. Two attempts are recorded, wider source units (crossing_gain_end,
+attempt 1) and the two cascode bias levels moved (crossing_gain_end,
+attempt 2), and neither closes the gap. The case stays listed in
+signoff/pending. The gain rows of both settings hold there, with 0.067% and
+0.131%, since they integrate the gain over the swing.
 
-The headroom bench's DC paths were changed after this run, so that they draw
-no current from the outputs (design notes, section 7.1), which raises the
-gain that the bench reads. One run of that bench alone at this crossing
-(``signoff sim char/crossings.toml headroom --corner ff_1v7_hot``) reads
-59.0 dB, still short of 61 dB. The other figures of the table are from the
-run before that change.
-
-The 500 kS/s stretch row is missed at ss_1v9_cold and ff_caphigh_cold as it
-is at ss_hot, because the 2 pF sampling units slow the stage (design notes,
-section 5.2). It gates nothing.
+The 500 kS/s stretch row is missed at three of the crossings as it is at
+ss_hot, because the 1 pF sampling units, four a side, slow the stage (design
+notes, section 5.2). It gates nothing.

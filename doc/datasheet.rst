@@ -69,7 +69,7 @@ vcm         input      0.9 V                 common-mode reference, no static cu
 iref        input      1 uA into the pin     reference current, drawn from vdd
 clk         input      0 V or vdd            250 kHz, 50% duty; φ1 while clk is high
 gain4       input      0 V or vdd            gain 4 when high, gain 2 when low (section 4)
-rst_n       input      0 V or vdd            clears the setting to gain 2 while low
+rst_n       input      0 V or vdd            clears the setting to gain 2 while low; a sample whose φ1 falls after the release takes gain4 (section 4)
 ==========  =========  ====================  ============================================
 
 The outputs are valid from 1.5 us after the falling edge of clk until its
@@ -87,19 +87,25 @@ through φ2, so g4 and g4b move only while φ2 and both gated phases are low.
 The first conversion after the clock starts in φ1 uses the pin. gain4 may
 change at any time, and it needs no synchronism with clk.
 
-φ1 falls 12.1 ns (ff_cold) to 21.8 ns (ss_cold) after the falling edge of
+φ1 falls 16.3 ns (ff_cold) to 29.8 ns (ss_hot) after the falling edge of
 clk. At every corner the gain follows the rule for a pin change 1 ns before
-and 1 ns after the fall of φ1 (gain_switch on the extracted core, in the run
-that section 6 names). A change of gain4 from 11 ns to
-23 ns after the falling edge of clk therefore sets the gain of either the
-current sample or the next one. A change before that window applies to the
-current sample, and a change after it to the next.
+and 1 ns after the fall of φ1 (gain_switch on the extracted blocks, in the
+run that section 6 names). The latch takes the pin through a setup aperture
+of about 0.5 ns ahead of that fall. A change 0.5 ns before the fall sets the
+current sample at tt, ss_hot, ff_cold and ff_hot and misses it at ss_cold,
+where it sets the next one. A change of gain4 from 15 ns to 31 ns after the
+falling edge of clk therefore sets the gain of either the current sample or
+the next one. A change before that window applies to the current sample,
+and a change after it to the next.
 
 While rst_n is low the setting is cleared to gain 2 (g4 low, g4b high),
 whether the clock runs or is stopped in either phase, and gain4 is ignored.
+The latch is transparent while φ1 is high, so a clear released before φ1
+falls leaves that sample at the level of gain4 when φ1 falls, not at gain
+2.
 A clear asserted inside φ2 changes the conversion in progress, because Cf2
 then moves from vcm to the output. With the clear 1 us before the end of φ2
-the output of a +0.25 V sample at gain 4 reads within 0.26 mV of the gain-2
+the output of a +0.25 V sample at gain 4 reads within 0.24 mV of the gain-2
 value (gain_switch, every corner, the same run). A clear later in φ2 leaves the output
 between the two gains, and that sample must be discarded.
 
@@ -150,11 +156,14 @@ corner.
 =============================
 
 The first rows are those of the specification, the rest the project's own.
-Source "extracted core" means that the stage benches simulate bg_core from
-the capacitance extraction of its layout, with the sampler and the clock
-generator as schematics with estimated wire loads. Source "model" means a
-figure of the real-number model of section 8, or a comparison of the model
-with those same transistors. Source "flow" means the flow's own timing and
+Source "extracted blocks" means that the stage benches simulate bg_core,
+bg_sampler and bg_clocks from the capacitance extractions of their layouts
+and the latch from its routed netlist, which signoff prints as the
+"configured" netlist of every such row. The routes between the blocks are
+still estimated (section 9). Source "schematic" means the sampler's gate
+cell from its schematic. Source "model" means a figure of the real-number
+model of section 8, or a comparison of the model with those same
+transistors. Source "flow" means the flow's own timing and
 reports of section 4, and "logic bench" the Icarus bench of the latch
 around the model, neither of which depends on a corner of the stage. A
 stretch row gates nothing.
@@ -675,10 +684,11 @@ file, bg_params.svh, in the run folder of that corner.
 ===========  ==============================================  ==================================================
 Parameter    Meaning                                         Fitted from
 ===========  ==============================================  ==================================================
-GAIN_IDEAL   G0 = (Cs + Cf)/(Cf + Cx)                        Cs and Cf as evaluated at the corner, Cx the
-                                                             extracted coupling from sump to outp
+GAIN_IDEAL   G0 = (Cs + Cf)/(Cf + Cx)                        Cs and Cf as evaluated at the corner, found by
+                                                             their nets with the overlap beside each unit,
+                                                             Cx the extracted coupling from sump to outp
 BETA         β = (Cf + Cx)/(Cs + Cf + Cx + Cp)               the same, with Cp the rest of the summing node:
-                                                             extracted capacitors, wire load and input gates
+                                                             extracted capacitors, route load and input gates
 A_COEF0..8   1/a(v) = Σ cₖ vᵏ                                the headroom sweep, 33 levels from -1 to +1 V
 TAU, SLEW    settling and slew rate                          full-scale steps of the stage, 1.2 us windows
 T_START      delay from the falling edge of clk              the same steps
@@ -710,35 +720,47 @@ bench, which ``make test`` runs.
 The following was run for the figures of section 6:
 
 - every row of the table at the five corners, with ``signoff run`` through
-  ``make check``, the stage on the extracted core and the core alone in its
-  own configuration;
+  ``make check``, the stage on the extracted core, sampler and clock
+  generator, and each drawn block alone in its own configuration (DRC in
+  Magic and KLayout, LVS in netgen, extraction, and one row of its own);
 - the offset and the mismatch gain error over 40 seeded mismatch samples at
   tt, capacitor mismatch included;
 - the model fit and the comparison with the transistors at each corner, at
   gain 2 and at gain 4 in benches of their own;
 - the setting latch through the stock OpenROAD flow with its timing at the
   slow and fast corners, and its Icarus bench with the reset test;
-- the six planted faults of the stage and the one of the core, each of
-  which must fail its row.
+- the six planted faults of the stage and one each of the core and the
+  sampler, each of which must fail its check.
 
 The following was not run, or is an estimate:
 
+- The stage itself is not drawn. The routes between the blocks (the
+  summing nodes from the sampler to the input pair, the outputs to the
+  feedback gates and the pins, the phases from the generator to the
+  sampler's bus and the core, g4 and g4b) are estimated at 0.1 fF per um of
+  expected length in one include of the transient benches, 8 fF to 15 fF a
+  net, and the summing-node part in the static benches as well.
 - ngspice has no periodic noise analysis and its devices are silent in a
   transient. The noise row is a .noise estimate of the amplify phase, taken
-  no lower than the analytic kT/C of Cs and Cf, and the model carries the
-  sampled kT/C noise alone.
+  no lower than the analytic kT/C of the sampler's MIM devices, and the
+  model carries the sampled kT/C noise alone.
+- The extracted sampler's capacitors carry the overlap of each unit's
+  metal4 over its metal3 plate, about 44 fF beside each 1 pF unit, although
+  the kit's MIM model already holds the whole unit. The extracted
+  capacitance therefore reads about 4.4% high and the extracted noise about
+  2% low. The model counts the overlap with its unit, so its ratios and β
+  are unchanged, and the analytic kT/C floor takes the MIM devices alone.
 - The SFDR is the model's, not a transistor figure. The long records of
   linearity run on the model only.
-- Mismatch runs at tt alone.
+- Mismatch runs at tt alone. A linear gradient across the sampler array
+  is seen by no extraction. The arrangement that cancels it at first order
+  is checked from the layout script's table of units.
 - The crossings of the ranges (fast and hot at low supply, slow and cold at
   high supply, and passives against transistors) are run by ``make
-  crossings`` outside CI. Their figures are in balance-gain crossings,
-  section 3, and the OTA gain at the ends of the swing misses the project's
-  61 dB at ff, 1.7 V and 85 C.
-- The sampler and the clock generator are not drawn. They are simulated
-  from their schematics with estimated wire loads.
+  crossings`` outside CI, in both settings. Their figures are in
+  balance-gain crossings, section 3, and the OTA gain at the ends of the
+  swing misses the project's 61 dB at ff, 1.7 V and 85 C.
 - Supply rejection and settling after a supply step were not simulated.
-- The gain-of-4 rows were not run at the crossings of the ranges.
 - The setting latch's timing is the flow's static timing at its slow and
   fast Liberty corners, and its layout was not extracted. The stage's
   benches simulate its routed netlist without wire parasitics.
@@ -748,14 +770,33 @@ The following was not run, or is an estimate:
 10. Layout
 ==========
 
-bg_core is drawn by Magic Tcl scripts from the kit's device generators, with
-the input pair as a cross-coupled quad, the PMOS sources and the sinks in
-common centroids with end dummies, and the CMFB capacitors in one array
-mirrored about the differential axis. It has zero DRC errors in Magic and
-KLayout and an LVS match in netgen, and its area is 18,756 um2 (110.1 um by
-170.4 um), in the run that section 6 names.
+Every analog block is drawn by a Magic Tcl script from the kit's device
+generators, with wires drawn by coordinates. Each has zero DRC errors in
+Magic and KLayout and an LVS match in netgen in its own configuration, in
+the run that section 6 names. The table gives the area of each.
+
+==========  =====================  ==========  =================================================
+Block       Outline                Area        Matching
+==========  =====================  ==========  =================================================
+bg_core     110.1 um by 170.4 um   18,756 um2  input pair as a cross-coupled quad, PMOS sources and sinks in common centroids with end dummies, CMFB array mirrored about the differential axis
+bg_sampler  156.6 um by 71.6 um    11,212 um2  twelve 1 pF units in two rows with end dummies, Cs on the centroid of Cf1 and Cf2 in each side, opposite Cf1 offsets, 17 gates of one cell in a row
+bg_clocks   93.6 um by 12.5 um     1,167 um2   NMOS row below, PMOS row above, in the order of the netlist
+==========  =====================  ==========  =================================================
+
+Every port of each block is labelled on metal in its top cell. The sampler's
+ports all leave at its lower edge, which faces the core, and the clock
+generator's phases at its upper edge, which faces the sampler's phase bus.
+The stage that places and wires the blocks is not drawn yet.
 
 .. figure:: bg_core_layout.png
 
    Layout of bg_core, generated by tools/layout_png.py from the GDS that
    ``make layout`` writes.
+
+.. figure:: bg_sampler_layout.png
+
+   Layout of bg_sampler, from the same generator.
+
+.. figure:: bg_clocks_layout.png
+
+   Layout of bg_clocks, from the same generator.

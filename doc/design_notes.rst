@@ -11,7 +11,7 @@ fix. In sections 1 to 4 the figures name the bench and corner that gave
 them, from single runs with ``signoff sim`` on the schematic, which are not
 kept. Figures of an earlier sizing come from runs of that sizing, which are
 not kept either, nor are the transients of one gate into 1 pF behind the
-charge figures of section 2. Sections 5 to 8 say at their head which runs
+charge figures of section 2. Sections 5 to 9 say at their head which runs
 their figures come from.
 
 1. Core
@@ -297,6 +297,57 @@ the input pair's coupling to the folding node, which moves with the output
 and holds no capacitor of the netlist. It is not modelled, and
 model_gain_match keeps half its 0.01% limit in hand.
 
+7.5 Sampler units read by instance name
+---------------------------------------
+
+The noise bench and the model bench read each sampler unit as
+@c.xsampler.xcs1_p.c1 and so on, and an extraction renumbers the units, so
+both would stop on the extracted sampler. The model bench now finds the
+units by their nets in the netlist that it simulates, Cs of a side being
+every MIM device between its summing node and its Cs bottom plate, and
+reads their values from the simulator by the names found. Magic puts the
+overlap of each unit's metal4 over its metal3 plate beside the device,
+about 44 fF, and counted as summing-node load it would put β 4.4% low, so
+it is counted with its unit. The noise benches list every capacitor, and
+their post script (benches/ktc_floor.py) finds the MIM devices alone by
+their nets and prints the kT/C floor and vn_uv. On the extracted sampler at
+ss_hot the fit gives Cs 2337.4 fF, Cf 2337.6 fF and β 0.4785, against
+2248.9 fF and 0.4792 on the schematic, and the floor reads 52.93 uV at
+ff_cold and 85 C on both.
+
+7.6 Fall of the OTA gain in the fit
+-----------------------------------
+
+model_gain4_gain_match read 0.0097% at ss_hot against its 0.01% limit, and
+the margin aimed at is half the limit in both settings. The degree-8
+polynomial of 1/a(v) misses the headroom sweep at ss_hot by up to 0.56 dB
+over the whole swing. It lies 6% high at mid-scale and gives a rise of 1/A
+across the swing 8.8% below the sweep's, which is why the model's third
+harmonic reads low. Its integral at ±1 V lies within 0.2% of the sweep's,
+however, so the gain match at full scale does not come from it. A
+degree-16 fit of the same run misses by 0.003 dB and moves model_gain_match
+from 0.0051% to 0.0053% and model_gain4_gain_match from 0.0107% to 0.0110%
+(gain_match_margin, attempt 1). The transistors' gain lies below the
+model's by 3.9e-5 to 5.3e-5 of the output at every level at gain 2, and by
+about twice that at gain 4, which points to a static shortfall of the loop
+gain that neither the headroom sweep nor the netlist's capacitors show.
+
+Two runs of the transistor benches at ss_hot on the sampler's schematic
+locate part of it. With the summing-node gates replaced by ideal switches,
+on a copy of the schematic that is not kept, the gain error falls from
+0.0490% to 0.0451% at gain 2 (gain) and from 0.0938% to 0.0915% at gain 4
+(settle4). The charge that those gates release when φ1e opens therefore
+depends on the signal, most likely through the input gates, whose
+resistance follows the input level and sets how that charge divides, and
+the model, which takes G0 from the capacitors, does not hold it. The hand
+estimate of the bottom-plate loads put back on the schematic moves the
+gain-2 error to 0.0478%, and the extracted sampler gives 0.0454% (gain) and
+0.0882% (settle4), which fits a split that follows the capacitance at the
+plates. The rest of the gain-4 shortfall was not isolated. On the drawn blocks the rows read
+0.0016% at gain 2 and 0.0087% at gain 4, both at ss_hot, so the gain-2 row
+keeps its margin and the gain-4 row keeps 13% of its limit. The row is met,
+and the margin aimed at stays listed in signoff/pending.
+
 8. Gain-of-4 setting
 ====================
 
@@ -351,3 +402,146 @@ holds, against the 0.19 pF of section 7.4 at gain 2, so its cause is not
 settled. The fit takes β from the netlist's capacitors alone, as the model's
 parameters require, and the difference is left in the row's margin.
 
+9. Drawn sampler and clock generator
+====================================
+
+The figures of this section come from single runs with ``signoff sim`` and
+``signoff run`` of the sampler's, the clock generator's and the stage's
+configurations on the drawn blocks, which are not kept, except where a run
+of .ci/run is named.
+
+9.1 Arrangement of the sampler array
+------------------------------------
+
+The array is two rows of six 1 pF units at a pitch of 26.5 um by 24.0 um,
+with a dummy at each end of each row. The p side takes columns 1 and 2 and
+the n side columns 3 and 4. The upper row holds Csp, Cf1p, Csn and Cf2n,
+and the lower row Cf2p, Csp, Cf1n and Csn, so the n side is the p side
+turned by half a turn about the array's centre. The arrangement that the
+plan gives as an example alternates the sides by column, and its two p
+columns could then be joined only across the sumn route or the bottom-plate
+strips. The arrangement drawn keeps every top-plate join inside one side.
+
+The table gives each unit's place in units of pitch, as (column, row) with
+row 1 the upper one.
+
+=====  ==============  ==============  =================
+Side   Cs units        Cf1, Cf2        Centroid of both
+=====  ==============  ==============  =================
+p      (1, 1) (2, 0)   (2, 1) (1, 0)   (1.5, 0.5)
+n      (3, 1) (4, 0)   (3, 0) (4, 1)   (3.5, 0.5)
+=====  ==============  ==============  =================
+
+With a linear gradient g each unit is C(1 + g·r). The gain-2 ratio of a side
+is four times the mean of its units over the mean of Cf1 and Cf2, which does
+not move, because the two centroids coincide. The gain-4 ratio of a side is
+four times the mean over Cf1, which moves by g times the side's centroid
+less the place of Cf1. Cf1p lies (+0.5, +0.5) from its side's centroid and
+Cf1n (-0.5, -0.5) from its own, so the first-order terms of the two sides
+cancel in the differential gain and move only the output common mode. No
+extraction sees a gradient, so tests/test_sampler_array.py checks both
+conditions from the unit table of layout/bg_sampler.tcl.
+
+9.2 Plates, strips and shields of the sampler
+---------------------------------------------
+
+The generator puts each bottom plate's metal4 strip on the unit's right
+side. Columns 1, 3 and 5 are flipped, so each strip faces a dummy or the
+strip of its neighbour, and facing top plates always belong to one side.
+The upper row's bottom plates are reached through a via2 in the metal3
+margin beside the strip, because capm.8 keeps a via2 0.1 um clear of the
+capm, and run down on metal2 under the lower unit's plate, which shields
+them from the top plates. Each summing node leaves its side's outer lower
+unit on a 1 um metal4 trunk that runs straight to the bottom edge between
+vss metal4 flanks, over a vss metal3 plane that keeps 1.4 um from the capm.
+
+The extraction of the sampler alone gives the values below, against the
+hand estimate of 30 fF a unit from plate to substrate that the schematic
+carried before it was drawn.
+
+=====================================  =====================
+Capacitance                            Extracted
+=====================================  =====================
+metal3 plate of one unit to vss        10.7 to 16.6 fF (bf1n, bf1p, bf2p, bf2n), route and shields included
+metal3 plates of a Cs pair to vss      24.0 fF (bsn), 25.3 fF (bsp)
+metal4 over metal3 beside each unit    44.28 fF (44.42 fF on Cf2p), 4.4% of the unit
+summing node to vss                    13.2 fF (flanks and plane)
+summing node to its output             0.014 fF
+summing node to vcm                    1.12 fF (the summing gate's own terminals)
+sump to sumn                           none
+=====================================  =====================
+
+The kit's MIM model already holds the whole unit, so the overlap counts
+twice. Every unit carries the same share, so the ratios do not move. The
+extracted capacitors read about 4.4% high, the load of the stage is about
+that much heavier, and the noise of the extracted sampler reads about 2%
+low. The model bench counts the overlap with its unit (section 7.5), and
+the noise bench's analytic kT/C floor takes the MIM devices alone.
+
+9.3 Failures met while drawing the sampler
+------------------------------------------
+
+getcell places a cell's lower-left corner at the box, not its origin, so
+every gate first landed 0.265 um right and 0.6 um up, which left its
+terminal risers 0.035 um from the cell's own metal1 strips (met1.2, 102
+errors in Magic). The placement now subtracts the cell's corner. The
+summing-node trunk had been placed through the column-flip helper, which put
+it on the wrong side of the flipped column 1, and now uses absolute
+coordinates. The via2 and via3 stack into each trunk left a 0.16 um2 metal3
+pad under the minimum area of met3.6, and the pad is now 0.6 um square.
+
+9.4 Lead of the early phase on the extracted generator
+------------------------------------------------------
+
+The first extraction of bg_clocks moved clock_lead from 7.4 ns to 9.5 ns at
+ss_hot (stage bench clocks), against its 10 ns limit, and the largest gap
+from 18.3 ns to 25.4 ns. The hand estimate gave 2 fF to 3 fF to every inner
+net. The extraction gives line1_1, which reaches the early gate over about
+51 um, 14.9 fF, drive1 and drive1b 10.8 fF and 9.5 fF, and the nets between
+the delay stages 3 fF to 4 fF. Putting the delay lines in the other order
+shortened drive1b and line1_1 and left the lead at 9.3 ns, and cutting the
+gate contacts of the long devices moved nothing, so the lead is set by the
+three stages after the early tap and their local nets. Their delay goes as
+the square of their length, so those stages of both lines went from 2.7/1.1
+to 2.4/1.0 (NMOS and PMOS length, um), which is 0.79 of the delay. With the
+sampler still a schematic the lead then read 4.5 ns at ff_cold and 8.1 ns at
+ss_hot and the gaps 9.1 ns to 23.5 ns, and on the extracted blocks 4.4 ns to
+7.9 ns and 9.2 ns to 23.4 ns (section 9.5). A first try at 2.0/0.8 gave
+3.4 ns at ff_cold, 0.4 ns above the limit, and was not kept. The block's own
+row, clock_gap_block, reads 9.1 ns to 23.3 ns over both settings.
+
+9.5 Rows moved by the extraction of the blocks
+----------------------------------------------
+
+The table gives each row of the stage whose worst figure moved by more than
+a tenth of its margin when the sampler and the clock generator became their
+extractions, from the run of .ci/run on a clean clone of 650a3e4 to the
+runs named in the README.
+
+==========================  ==============  ==============  ==========================================
+Row                         Before          Drawn blocks    Cause
+==========================  ==============  ==============  ==========================================
+offset_sigma                1.10 mV         0.97 mV         a new draw of the 40 samples (below)
+clock_gap                   8.3 to 18.3 ns  9.2 to 23.4 ns  the generator's wiring (section 9.4)
+clock_lead                  4.1 to 7.4 ns   4.4 to 7.9 ns   the same, after the lead stages were shortened
+clock_edge                  0.39 ns         0.85 ns         the sampler's phase bus
+output_hold                 19.4 ns         22.7 ns         the generator's wiring and the phase bus
+model_gain_match            0.0049%         0.0016%         the plates' capacitance (section 7.6)
+model_gain4_gain_match      0.0097%         0.0087%         the same
+settling_500k (stretch)     0.66%           0.80%           the units' overlap and the route loads
+==========================  ==============  ==============  ==========================================
+
+The kit draws each device's mismatch in the order of the netlist, and the
+extractions of the sampler and the generator change that order, so the 40
+offset samples are a new draw of the same spread. The standard error of a
+sigma from 40 samples is about 11%, and the figure moved by 12%. This was
+not checked by a run with the old order. The slowest edge is phi1b's rise
+at ss_cold. The sampler's metal2 phase bus along its gate row gives 19 fF
+to 32 fF on each phase (32 fF on phi1 and phi1b), beside the 10 fF to 15 fF
+of route that the bench include still gives the unextracted wiring between
+the blocks, and the edge went from 0.57 ns on the schematic sampler to
+0.85 ns. The output short closes on phi1, which now comes later after the
+rise of clk, so the hold grew. The overlap beside each unit makes the load
+of the amplify phase 4.4% heavier and the route include adds 10 fF to each
+output, which slows the 500 kS/s stretch row. It gates nothing, and no fix
+was made for it.

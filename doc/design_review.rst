@@ -165,3 +165,70 @@ after the fall of phi1, so the setup slack is the margin within the gap.
 The rows named in the table are those of the run in the README results
 table. The count of V3 comes from one run of the logic bench on a copy of
 the latch with its clear changed to gain 4, which is not kept.
+
+5. Review of the gain-of-4 landing and of the drawing
+=====================================================
+
+The landed gain-of-4 setting was run from a clean clone as a new user would
+and read as netlists, benches and logic, which gave L1 to L7. The plan for
+drawing the sampler and the clock generator was worked through with small
+Magic runs of one MIM unit, which gave D1 to D5, and the work order for it
+once more, which gave E1 to E5. The table lists each finding with the
+repair and the row, bench, test or run that covers it. Figures of the
+repairs are those of the runs that the README names, with every analog
+block extracted.
+
+===  ==========================================  ========  ==========================================  ==============================
+#    Failing case                                Severity  Repair                                      Covered by
+===  ==========================================  ========  ==========================================  ==============================
+L1   make demo on a clean clone stops, since     high      Every target that runs a stage bench         make demo on a clean clone
+     the GDS of bg_core is missing                         (demo, sim, record-start, margins,           with an empty HOME (README,
+                                                           noise-groups, crossings, check) depends on   section 3)
+                                                           the layouts of every drawn block and on
+                                                           the flow
+L2   tools/setup.sh stops on a Python that       medium    The Python packages go into a virtual        both README commands with
+     refuses a system-wide pip (PEP 668)                   environment under build/, and every target   Debian's python3 first on the
+                                                           runs under it                                PATH; .ci/run
+L3   The latch takes the pin about 0.5 ns        low       gain_switch moves the pin 0.5 ns before      gain_switch prints
+     before phi1 falls at ss_cold                          the fall of phi1, accepts either gain        aperture_gain at every
+                                                           there and prints the gain taken; the         corner; datasheet, section 4
+                                                           datasheet states the aperture
+L4   A clear released before phi1 falls leaves   low       The datasheet's rule and the pin tables      datasheet, sections 3 and 4;
+     that sample at the pin's gain                         of the datasheet and README say so           README, section 2
+L5   model_gain4_gain_match keeps 3% of its      medium    The fit's misfit was found not to set the    model_gain_match and
+     limit at ss_hot                                       row; the shortfall is a static one of the    model_gain4_gain_match at
+                                                           transistors, partly the summing gates'       every corner; pending row
+                                                           charge (design notes, section 7.6)           gain_match_margin
+L6   A clear inside phi2 drives Cf2's plate      cosmetic  No fix. That sample is already declared     gain_switch prints the
+     from both gates for 30 to 80 ps                       changed and is discarded                    cleared sample
+L7   A comment in bg_clocks says the series      cosmetic  The comment says what the devices are        reading of cells/bg_clocks.spice
+     pair drives twice the phi2 buffer
+D1   A bottom-plate strip beside Cf1 costs       high      Every unit is turned so that its strip       ratio at every corner
+     0.07% of the gain-4 ratio                             faces a dummy or its neighbour's strip       (0.0027% to 0.0034%)
+D2   The whole stage cannot be the one drawn     high      The stage's configuration keeps the leaf     every row of the stage on the
+     cell of the models configuration                      blocks with their layouts                    extracted blocks
+D3   No two-row arrangement puts Cf1 on its      medium    The two sides' Cf1 offsets are opposite,     tests/test_sampler_array.py
+     side's centroid                                       so the first-order term cancels in the       from the layout script's
+                                                           differential gain                            table; design notes, 9.1
+D4   Magic counts each unit's metal4 over        medium    Stated in the design notes and the           design notes, section 9.2;
+     metal3 overlap beside the device                      datasheet; the model counts it with its      noise prints the floor from
+                                                           unit and the kT/C floor takes the devices    the devices alone
+                                                           alone
+D5   The array pitch and the gate count were     low       Pitch 26.5 um by 24.0 um, 17 gates           LVS of the sampler
+     wrong
+E1   The clock generator's fault stops being     high      The fault patches the layout script with     faults check of the stage:
+     caught once the generator is drawn                    the schematic and rebuilds the layout        clock_lead fails
+E2   The noise and model benches read            high      Both find the units by their nets and        noise, noise4, model and
+     capacitors by instance name                           count the overlap with its unit (model) or   model_gain4 at every corner;
+                                                           leave it out (kT/C floor)                    tests/test_fit.py and
+                                                                                                        tests/test_ktc_floor.py on an
+                                                                                                        extracted-style netlist
+E3   The stage's LVS would fail on its own       high      bg_stage.spice holds no ideal element; the   benches/routes.inc in every
+     wire loads                                            route loads are one include of the           transient deck
+                                                           transient benches
+E4   A unit one size step short hides under      medium    The planted fault draws Cf1p 0.2 um short    faults check of the sampler:
+     both of its checks                                                                                 ratio 0.675% to 0.681%
+E5   The summing-node route load disappears      medium    It lies in the route include, and the        every static bench through
+     with the sampler's wire loads                         static benches include its summing-node      amplify.inc, every transient
+                                                           part                                         bench through routes.inc
+===  ==========================================  ========  ==========================================  ==============================

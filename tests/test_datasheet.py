@@ -246,7 +246,7 @@ def test_typ_needs_one_typical_figure(rows, places, typ):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, source", [
-    ("error",             "extracted core"),
+    ("error",             "extracted blocks"),
     ("sfdr",              "model"),
     ("model_offset",      "model"),
     ("switch_resistance", "schematic"),
@@ -295,7 +295,7 @@ def test_counterpart_shares_the_line(gains):
     assert cells["Row"] == "``function``, ``gain4_function``"
     assert columns(cells, GAIN2) == ("0.47", "0.47", "0.91")
     assert columns(cells, GAIN4) == ("0.55", "0.62", "1.35")
-    assert (cells["Limit"], cells["Unit"], cells["Source"], cells["Note"]) == ("≤ 4", "mV", "extracted core", "")
+    assert (cells["Limit"], cells["Unit"], cells["Source"], cells["Note"]) == ("≤ 4", "mV", "extracted blocks", "")
 
 
 def test_missing_counterpart_figure_is_blank(gains):

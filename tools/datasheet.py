@@ -59,7 +59,7 @@ SOURCES      = {"model":       "model",
                 "switch":      "schematic",
                 "logic_flow":  "flow",
                 "logic_bench": "logic bench"}
-SOURCE_OTHER = "extracted core"
+SOURCE_OTHER = "extracted blocks"
 
 # gain-4 row beside each gain-2 row
 COUNTERPARTS = {"function":             "gain4_function",

@@ -485,7 +485,7 @@ getcell places a cell's lower-left corner at the box, not its origin, so
 every gate first landed 0.265 um right and 0.6 um up, which left its
 terminal risers 0.035 um from the cell's own metal1 strips (met1.2, 102
 errors in Magic). The placement now subtracts the cell's corner. The
-summing-node trunk had been placed through the column-flip helper, which put
+summing-node trunk had been placed through the column-flip procedure, which put
 it on the wrong side of the flipped column 1, and now uses absolute
 coordinates. The via2 and via3 stack into each trunk left a 0.16 um2 metal3
 pad under the minimum area of met3.6, and the pad is now 0.6 um square.
@@ -499,12 +499,12 @@ from 18.3 ns to 25.4 ns. The hand estimate gave 2 fF to 3 fF to every inner
 net. The extraction gives line1_1, which reaches the early gate over about
 51 um, 14.9 fF, drive1 and drive1b 10.8 fF and 9.5 fF, and the nets between
 the delay stages 3 fF to 4 fF. Putting the delay lines in the other order
-shortened drive1b and line1_1 and left the lead at 9.3 ns, and cutting the
-gate contacts of the long devices moved nothing, so the lead is set by the
+shortened drive1b and line1_1 and left clock_lead at 9.3 ns, and cutting the
+gate contacts of the long devices moved nothing, so the phi1e lead is set by the
 three stages after the early tap and their local nets. Their delay goes as
 the square of their length, so those stages of both lines went from 2.7/1.1
 to 2.4/1.0 (NMOS and PMOS length, um), which is 0.79 of the delay. With the
-sampler still a schematic the lead then read 4.5 ns at ff_cold and 8.1 ns at
+sampler still a schematic clock_lead then read 4.5 ns at ff_cold and 8.1 ns at
 ss_hot and the gaps 9.1 ns to 23.5 ns, and on the extracted blocks 4.4 ns to
 7.9 ns and 9.2 ns to 23.4 ns (section 9.5). A first try at 2.0/0.8 gave
 3.4 ns at ff_cold, 0.4 ns above the limit, and was not kept. The block's own
@@ -523,7 +523,7 @@ Row                         Before          Drawn blocks    Cause
 ==========================  ==============  ==============  ==========================================
 offset_sigma                1.10 mV         0.97 mV         a new draw of the 40 samples (below)
 clock_gap                   8.3 to 18.3 ns  9.2 to 23.4 ns  the generator's wiring (section 9.4)
-clock_lead                  4.1 to 7.4 ns   4.4 to 7.9 ns   the same, after the lead stages were shortened
+clock_lead                  4.1 to 7.4 ns   4.4 to 7.9 ns   the same, after the phi1e stages were shortened
 clock_edge                  0.39 ns         0.85 ns         the sampler's phase bus
 output_hold                 19.4 ns         22.7 ns         the generator's wiring and the phase bus
 model_gain_match            0.0049%         0.0016%         the plates' capacitance (section 7.6)

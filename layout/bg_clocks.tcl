@@ -122,7 +122,7 @@ proc on_rail {net} {
 }
 
 # via1 with its metal1 pad, centred on (x, y), landing on a metal2 track
-proc via1 {x y} {
+proc track_via {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -221,7 +221,7 @@ foreach riser $risers {
         }
     }
     if {!$repeated} {
-        via1 $middle $y
+        track_via $middle $y
         lappend vias $net $middle
     }
     if {[dict exists $span $net]} {
@@ -277,7 +277,7 @@ foreach {net device_name} $outputs {
     lassign [dict get $strip_of $device_name] strip0 bottom top
     set middle [expr {$strip0 + 0.115}]
     set y [expr {($bottom + $top) / 2.0}]
-    via1 $middle $y
+    track_via $middle $y
     rect metal2 [expr {$middle - 0.16}] [expr {$y - 0.16}] [expr {$middle + 0.16}] $top_edge
     pin bg_clocks $net metal2 [expr {$middle - 0.16}] [expr {$top_edge - 0.5}] [expr {$middle + 0.16}] $top_edge
 }

@@ -24,22 +24,6 @@ proc mrect {side layer x0 y0 x1 y1} {
     rect $layer [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $y1
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1   $x $y 0.13
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.2
-    square metal4 $x $y 0.2
-    square via3   $x $y 0.16
-}
-
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------

@@ -14,16 +14,6 @@ set pmos_x  2.6
 set top     5.6
 set bottom -0.6
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1   $x $y 0.13
-}
-
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------

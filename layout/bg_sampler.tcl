@@ -36,22 +36,6 @@ proc row_y {row} {
     return [expr {$::array_y + $row * $::pitch_y}]
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1   $x $y 0.13
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.2
-    square metal4 $x $y 0.2
-    square via3   $x $y 0.16
-}
-
 proc hwire {layer y x0 x1 {half 0.2}} {
     rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }

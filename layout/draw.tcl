@@ -25,6 +25,18 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# square of half-width half, centred on (x, y)
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 with its metal1 and metal2 landings, centred on (x, y)
+proc via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1   $x $y 0.13
+}
+
 # via2 with its metal2 and metal3 landings, centred on (x, y)
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
@@ -54,4 +66,11 @@ proc pin {cell port layer x0 y0 x1 y1} {
     label $port c $layer
     port make
     set ::pins($cell,$port) [list $layer $x0 $y0 $x1 $y1]
+}
+
+# via3 with its metal3 and metal4 landings, centred on (x, y)
+proc via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3   $x $y 0.16
 }

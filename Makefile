@@ -44,7 +44,7 @@ test: setup
 # make datasheet LABEL=".ci/run on a clean clone of 1a2b3c4"
 REPORT ?= build/signoff
 datasheet: setup
-	$(PYTHON) tools/datasheet.py --run $(REPORT)/balance_gain --core $(REPORT)/core \
+	$(PYTHON) tools/datasheet.py --run $(REPORT)/balance_gain --blocks $(REPORT)/core $(REPORT)/sampler $(REPORT)/clocks \
 	  --noise build/noise-groups/ff_cold --label "$(LABEL)" --out doc
 
 # ----------------------------------------------------------------------------

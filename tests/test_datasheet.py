@@ -378,6 +378,14 @@ def test_counterparts_of_the_stage():
     assert paired == datasheet.COUNTERPARTS
 
 
+def test_rows_of_the_drawn_blocks_join_the_table():
+    configs = [datasheet.load_config(datasheet.ROOT / f"signoff/{name}.toml")
+               for name in ("balance_gain", "core", "sampler", "clocks")]
+    lines, _ = datasheet.table_lines(datasheet.ordered_rows(configs), configs[0].no_corners)
+    names = {row.name for line in lines for row in line if row is not None}
+    assert {"phase_margin_core", "ratio", "clock_gap_block"} <= names
+
+
 @pytest.mark.parametrize("change, message", [
     ("drop",  "no row gain4_settling in the sign-off configurations"),
     ("unit",  "rows settling and gain4_settling share a line of the table but not a unit, % against ns"),
@@ -552,14 +560,21 @@ def test_table_replaces_only_between_markers():
 # ----------------------------------------------------------------------------
 
 def test_command_fails_on_missing_values():
-    done = run_script("--run", CASES / "absent", "--core", CASES / "core", "--noise", CASES / "absent",
+    done = run_script("--run", CASES / "absent", "--blocks", CASES / "core", "--noise", CASES / "absent",
                       "--label", LABEL, "--out", CASES / "no_marker")
     assert done.returncode != 0
     assert "absent/spec/values.csv: missing" in done.stderr
 
 
+def test_command_fails_on_a_block_without_configuration():
+    done = run_script("--run", CASES / "run", "--blocks", CASES / "core", CASES / "unknown_block",
+                      "--noise", CASES / "absent", "--label", LABEL, "--out", CASES / "no_marker")
+    assert done.returncode != 0
+    assert "signoff/unknown_block.toml" in done.stderr
+
+
 def test_command_fails_on_missing_marker():
-    done = run_script("--run", CASES / "run", "--core", CASES / "core", "--noise", CASES / "absent",
+    done = run_script("--run", CASES / "run", "--blocks", CASES / "core", "--noise", CASES / "absent",
                       "--label", LABEL, "--out", CASES / "no_marker")
     assert done.returncode != 0
     assert "no_marker/datasheet.rst: needs the line '.. end of electrical table'" in done.stderr
@@ -571,7 +586,7 @@ def test_command_fails_on_missing_gain4_step(steps_run, tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     shutil.copy(CASES / "datasheet.rst", out)
-    done = run_script("--run", steps_run, "--core", CASES / "core", "--noise", CASES / "absent",
+    done = run_script("--run", steps_run, "--blocks", CASES / "core", "--noise", CASES / "absent",
                       "--label", LABEL, "--out", out)
     assert done.returncode != 0
     assert "spec/model_gain4/ss_hot/step.txt: missing" in done.stderr

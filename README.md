@@ -59,7 +59,7 @@ section 1 names.
 The table gives each row of the specification and the project's own rows,
 with the worst figure over the corners. The [datasheet](doc/datasheet.rst)
 gives each with its minimum, typical and maximum, and its curves. Every
-figure comes from one run of .ci/run on a clean clone of RUNCOMMIT, which
+figure comes from one run of .ci/run on a clean clone of cc2c011, which
 runs `make check`: `signoff run` on the stage, the core, the sampler and
 the clock generator. In the stage every bench simulates bg_core, bg_sampler
 and bg_clocks from their capacitance extractions and the setting latch from
@@ -191,7 +191,17 @@ make check    # the test command: make test, make layout and make logic, then si
 `make demo` prints vod0 to vod6 for inputs of +0.5, -0.5, +0.333, -0.333,
 +0.167, -0.167 and 0 V, and error_mv, the worst abs(Vod - 2 Vid). `make
 test` runs the pytest tests of the fit, the flow's figures and the datasheet
-generator, and the model's self-checking Icarus bench. CITIME
+generator, and the model's self-checking Icarus bench. The run of .ci/run on a clean clone of
+cc2c011, with an empty HOME and nothing beside the clone but the shared
+folder, took 19 minutes 48 seconds on 8 cores. The table gives the seconds
+of its rows and planted faults by the report.json of each configuration.
+
+| Configuration | Rows (spec) | Faults |
+|---|---|---|
+| balance_gain, the stage | 860 s | 204 s, six faults |
+| core | 2 s | 6 s, one fault |
+| sampler | 2 s | 6 s, one fault |
+| clocks | 9 s | none listed |
 
 Further targets are listed below.
 

@@ -48,7 +48,7 @@ rect metal2 [expr {$ns - 0.16}] 4.69 [expr {$ps + 0.16}] 5.01
 # Gate drops and ring ties
 # ----------------------------------------------------------------------------
 
-set ng [expr {0.79}]
+set ng 0.79
 set pg [expr {$pmos_x + 0.89}]
 rect metal1 0.645 $bottom 0.935 0.625
 rect metal1 [expr {$pmos_x + 0.735}] $bottom [expr {$pmos_x + 1.045}] 0.63

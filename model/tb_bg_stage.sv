@@ -252,12 +252,14 @@ module tb_bg_stage;
 
     // 500 steps at 1 mV each, while the exponential asks for 6 mV or more
     task automatic check_slew();
-        real   vin [0:1] = '{0.5, -0.5};
+        real   vin [0:1];
         real   moved;
         real   expected;
         bit    pass    = 1'b1;
         string numbers = "";
 
+        vin[0] =  0.5;
+        vin[1] = -0.5;
         active = SLEW_CHECK;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], 535.5);
@@ -271,8 +273,8 @@ module tb_bg_stage;
     // Where slewing gives way to settling, the error e follows
     // sinh(e/(SLEW TAU)) = sinh(e0/(SLEW TAU)) exp(-t/TAU)
     task automatic check_limit();
-        real   vin    [0:1] = '{0.5, -0.4};
-        real   length [0:1] = '{280.5, 410.5};
+        real   vin    [0:1];
+        real   length [0:1];
         real   scale = MID_SLEW * TAU;
         real   t2;
         real   error;
@@ -280,6 +282,10 @@ module tb_bg_stage;
         bit    pass    = 1'b1;
         string numbers = "";
 
+        vin[0]    =   0.5;
+        vin[1]    =  -0.4;
+        length[0] = 280.5;
+        length[1] = 410.5;
         active = LIMIT_CHECK;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], length[i]);
@@ -292,11 +298,13 @@ module tb_bg_stage;
     endtask
 
     task automatic check_offset();
-        real   vin [0:1] = '{0.0, 0.2};
+        real   vin [0:1];
         real   expected;
         bit    pass    = 1'b1;
         string numbers = "";
 
+        vin[0] = 0.0;
+        vin[1] = 0.2;
         active = OFFSET_CHECK;
         for (int i = 0; i < 2; i++) begin
             cycle(vin[i], 1995.5);

@@ -545,3 +545,38 @@ rise of clk, so the hold grew. The overlap beside each unit makes the load
 of the amplify phase 4.4% heavier and the route include adds 10 fF to each
 output, which slows the 500 kS/s stretch row. It gates nothing, and no fix
 was made for it.
+
+10. Set-up and targets
+======================
+
+The figures of this section come from runs of the README commands on clean
+clones of main with an empty HOME and Debian's python3 first on the PATH
+(PATH=/usr/bin:$PATH), which are not kept.
+
+10.1 make demo without a layout
+-------------------------------
+
+On a clean clone ``make demo`` stopped with "layout of bg_core: there is no
+file build/layout/bg_core.gds", because demo, sim and record-start depended
+on the flow but not on the layouts, and only ``make check`` built them
+first. Every target that runs a stage bench now depends on the layout of
+every drawn block and on the flow.
+
+10.2 A Python that refuses pip
+------------------------------
+
+Debian's python3 refuses a system-wide ``pip install`` (PEP 668), so
+tools/setup.sh stopped and neither README command ran. The Python packages
+now go into build/venv, and every target runs its Python and the benches
+that signoff starts with python3 from there.
+
+10.3 Icarus 12 on a Debian PATH
+-------------------------------
+
+With /usr/bin first on the PATH, ``make check`` found Debian's Icarus
+Verilog 12 ahead of the machine's Icarus 13, and the model's Icarus bench
+failed to elaborate, because Icarus 12 does not take an array literal in a
+declaration ("Assignment to an entire array or to an array slice is not yet
+supported"). The bench now fills its small arrays element by element, and
+both versions give the same 12 checks with no failure at the same simulated
+time. The latch's own bench elaborates and passes on both as it was.

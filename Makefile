@@ -13,7 +13,8 @@ BLOCK   ?= bg_ota
 DRAWN   := bg_core bg_sampler bg_clocks
 
 # Python runs from the virtual environment that tools/setup.sh makes, and so
-# do the benches that signoff starts with python3.
+# do the benches that signoff starts with python3. The environment also holds
+# the Icarus Verilog that setup chose.
 VENV      := $(CURDIR)/build/venv
 PYTHON    := $(VENV)/bin/python3
 WITH_VENV := PATH=$(VENV)/bin:$$PATH
@@ -36,8 +37,8 @@ check: setup test layout logic
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/tb_bg_stage model/bg_stage.sv model/tb_bg_stage.sv
-	vvp -n build/model/tb_bg_stage
+	$(WITH_VENV) iverilog -g2012 -o build/model/tb_bg_stage model/bg_stage.sv model/tb_bg_stage.sv
+	$(WITH_VENV) vvp -n build/model/tb_bg_stage
 
 # curves and electrical table of the datasheet, from the report of make check
 # in REPORT and the noise diagnostic, for example

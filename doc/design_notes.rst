@@ -574,9 +574,13 @@ that signoff starts with python3 from there.
 -------------------------------
 
 With /usr/bin first on the PATH, ``make check`` found Debian's Icarus
-Verilog 12 ahead of the machine's Icarus 13, and the model's Icarus bench
-failed to elaborate, because Icarus 12 does not take an array literal in a
+Verilog 12 ahead of the machine's Icarus 13. The model's Icarus bench failed
+to elaborate, because Icarus 12 does not take an array literal in a
 declaration ("Assignment to an entire array or to an array slice is not yet
-supported"). The bench now fills its small arrays element by element, and
-both versions give the same 12 checks with no failure at the same simulated
-time. The latch's own bench elaborates and passes on both as it was.
+supported"), and once that was mended every model bench failed in vvp,
+because Icarus 12 reads no line into a string ("$fgets's first argument
+must be a reg"), so all eleven model rows and three planted faults failed.
+The bench now fills its small arrays element by element, which both
+versions run to the same 12 checks with no failure. tools/setup.sh links
+the first Icarus of version 13 or newer on the PATH into build/venv/bin,
+which every target puts first, and stops when there is none.

@@ -26,6 +26,24 @@ if [ ! -x "$venv/bin/python3" ]; then
 fi
 "$venv/bin/python3" -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
+# Icarus Verilog 13 or newer
+# A Debian PATH puts its Icarus 12 first, which lacks the string $fgets of the
+# model's runner, so the first Icarus of 13 or newer on the PATH is linked into
+# the environment, which every target puts first.
+icarus=""
+IFS=: read -ra folders <<< "$PATH"
+for folder in "${folders[@]}"; do
+  [ -x "$folder/iverilog" ] && [ -x "$folder/vvp" ] || continue
+  version=$("$folder/iverilog" -V 2>/dev/null || true)
+  if [[ $version =~ ^Icarus\ Verilog\ version\ (1[3-9]|[2-9][0-9])\. ]]; then
+    icarus=$folder
+    break
+  fi
+done
+[ -n "$icarus" ] || { echo "setup: no Icarus Verilog 13 or newer on the PATH" >&2; exit 1; }
+ln -sf "$icarus/iverilog" "$venv/bin/iverilog"
+ln -sf "$icarus/vvp" "$venv/bin/vvp"
+
 # The kit and its tools come with the machine. A missing one fails here.
 for tool in ngspice magic netgen klayout openroad yosys iverilog vvp signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on the PATH" >&2; exit 1; }

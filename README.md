@@ -171,7 +171,7 @@ current sample or the next (datasheet, section 4).
 ## 3. Use
 
 The project needs `signoff`, the sign-off tool of this flow, with ngspice,
-Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and the stock
+Magic, netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD and the stock
 OpenROAD flow under `FLOW_HOME` (platform sky130hd), and the sky130A kit
 under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The
 fit, its tests and the plots are Python with numpy, scipy, pytest and
@@ -180,8 +180,11 @@ matplotlib.
 Two commands do all the set-up and then run. tools/setup.sh installs the
 Debian packages that are missing and puts the Python packages into a
 virtual environment, build/venv, since a Debian python3 refuses a
-system-wide pip install. Every target runs its Python, and the benches that
-signoff starts with python3, from that environment.
+system-wide pip install. It also links into that environment the first
+Icarus Verilog of version 13 or newer on the PATH, since the model's runner
+needs it and a Debian PATH puts Icarus 12 first. Every target runs its
+Python, Icarus and the benches that signoff starts with python3 from that
+environment.
 
 ```
 make demo     # the whole stage at tt over seven input samples, Vod at the end of each φ2

@@ -93,12 +93,14 @@ change at any time, and it needs no synchronism with clk.
 clk. At every corner the gain follows the rule for a pin change 1 ns before
 and 1 ns after the fall of φ1 (gain_switch on the extracted blocks, in the
 run that section 6 names). The latch takes the pin through a setup aperture
-of about 0.5 ns ahead of that fall. A change 0.5 ns before the fall sets the
-current sample at tt, ss_hot, ff_cold and ff_hot and misses it at ss_cold,
-where it sets the next one. A change of gain4 from 15 ns to 31 ns after the
-falling edge of clk therefore sets the gain of either the current sample or
-the next one. A change before that window applies to the current sample,
-and a change after it to the next.
+of under 1 ns ahead of that fall, which depends on the direction of the
+change. A fall of gain4 0.5 ns before the fall of φ1 sets the current sample
+at tt, ss_hot, ff_cold and ff_hot and misses it at ss_cold, and a rise
+0.5 ns before it misses the current sample at ss_hot and ss_cold. A change
+of gain4 from 15 ns to 31 ns after the falling edge of clk therefore sets
+the gain of either the current sample or the next one. A change before
+that window applies to the current sample, and a change after it to the
+next.
 
 While rst_n is low the setting is cleared to gain 2 (g4 low, g4b high),
 whether the clock runs or is stopped in either phase, and gain4 is ignored.
@@ -146,7 +148,7 @@ Supply                   1.7 to 1.9 V
 Temperature              -20 to 85 C
 Clock                    250 kHz, 50% duty, edges of 2 ns through 1 kOhm
 Input                    ±0.5 V differential at gain 2 and ±0.25 V at gain 4, at 0.9 V common mode, through 2 kOhm
-Setting pins             gain4 and rst_n at 0 V or vdd, through 1 kOhm
+Setting pins             gain4 and rst_n at 0 V or vdd, edges of 2 ns through 1 kOhm
 Load                     one MIM capacitor of 22.21 um square on each output, about 1 pF
 Reference current        1 uA
 =======================  ======================================================

@@ -199,7 +199,7 @@ The outputs are valid from 1.5 us after the falling edge of clk until its
 rising edge. The SAR's sampling switch must be open by the rising edge of
 clk, because the outputs are shorted in φ1, which starts at least 5 ns after
 that edge (22.7 ns at ff_cold, output_hold in section 1, extracted blocks).
-The latch takes gain4 through a setup aperture of about 0.5 ns ahead of the
+The latch takes gain4 through a setup aperture of under 1 ns ahead of the
 fall of φ1, which comes 16.3 ns (ff_cold) to 29.8 ns (ss_hot) after the
 fall of clk, so a change from 15 ns to 31 ns after that fall sets either the
 current sample or the next (datasheet, section 4).

@@ -95,12 +95,12 @@ and 1 ns after the fall of φ1 (gain_switch on the extracted blocks, in the
 run that section 6 names). The latch takes the pin through a setup aperture
 of under 1 ns ahead of that fall, which depends on the direction of the
 change. A fall of gain4 0.5 ns before the fall of φ1 sets the current sample
-at tt, ss_hot, ff_cold and ff_hot and misses it at ss_cold, and a rise
-0.5 ns before it misses the current sample at ss_hot and ss_cold. A change
-of gain4 from 15 ns to 31 ns after the falling edge of clk therefore sets
-the gain of either the current sample or the next one. A change before
-that window applies to the current sample, and a change after it to the
-next.
+at tt, ss_hot, ff_cold and ff_hot and misses it at ss_cold (aperture_gain of
+gain_switch, the same run), and a rise 0.5 ns before it misses the current
+sample at ss_hot and ss_cold. A change of gain4 from 15 ns to 31 ns after
+the falling edge of clk therefore sets the gain of either the current
+sample or the next one. A change before that window applies to the current
+sample, and a change after it to the next.
 
 While rst_n is low the setting is cleared to gain 2 (g4 low, g4b high),
 whether the clock runs or is stopped in either phase, and gain4 is ignored.
